@@ -1,0 +1,35 @@
+# blapipe
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/blapipe.toml
+
+.PHONY: setup tables test pytest signoff convert alternate clean
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+tables: setup
+	$(PY) tables/sweep.py
+	$(PY) tables/plot.py
+
+pytest: setup
+	$(PY) -m pytest -v tests
+
+signoff: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+test: pytest signoff
+
+convert: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) convert --corner tt --samples 0
+
+alternate: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/longruns.toml alternate --corner tt --samples 0
+
+clean:
+	rm -rf build

@@ -1,0 +1,12 @@
+* Stage sub-ADC, six comparators
+
+.subckt subadc INP INN CK R3 R5 R7 R9 R11 R13 T1 T2 T3 T4 T5 T6 VDD VSS
+
+xc1 INP INN R3 R13 CK T1 q1 VDD VSS strongarm
+xc2 INP INN R5 R11 CK T2 q2 VDD VSS strongarm
+xc3 INP INN R7 R9 CK T3 q3 VDD VSS strongarm
+xc4 INP INN R9 R7 CK T4 q4 VDD VSS strongarm
+xc5 INP INN R11 R5 CK T5 q5 VDD VSS strongarm
+xc6 INP INN R13 R3 CK T6 q6 VDD VSS strongarm
+
+.ends subadc

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through the plan and reported only faults they could show. The first review
+(DR-1 to DR-11) was made on version 1 of the plan and fixed in version 2; the second (DR-12 to
+DR-15) was made on version 2 by reading alone, and each of its cases was then checked against
+the design as built. Status says what has been run so far; "open" means the covering test or
+run does not exist yet or does not pass, and the item is on the pending list
+(``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 22 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - Stage 2's sampling capacitors keep the previous DAC charge and load stage 1 with it at
+       phi1. Near Nyquist stage 1 loses about 12 % of gain (40.9 dB SNDR instead of 45.6).
+     - blocking
+     - Stage 2's bottom plates are shorted differentially in tick 0 while its top plates are
+       held at VCMI (the short alone moves no charge while the top plates float), the flash
+       input is cleared in the other gap by the OTA reset, and the model carries the
+       starting state.
+     - Converter run with the input alternating +-0.6 FS between conversions, every code
+       within 1 LSB of its steady DC code (``make alternate``). Model SNDR with the term.
+     - open: circuit fix built; the alternating run and the model term are not run yet
+   * - DR-2
+     - With Cs/Cf = 4 the flash step is 1.12 output LSB at the stop gains and the floor to 8
+       bits re-quantises (44.9 to 48.7 dB noise-free).
+     - blocking
+     - 10-bit output word with 2 fractional bits, 8-bit code from its top bits, Cs/Cf = 4.2.
+     - ``tests/test_pipeline.py::test_stop_gains_word_and_code`` over stop gains 3.72 to 4.24;
+       then the sndr row at every corner.
+     - unit test passes (word 47.8 dB or more, model); sndr row open
+   * - DR-3
+     - Power-down at fast, 85 C with CLK running: clock pins of flops held in reset burn
+       about 40 uA.
+     - blocking
+     - CLK gated at the pin by a static NAND released by an EN synchroniser; small logic;
+       budget 4 + 0.5 + 4 + 1.5 uA.
+     - pd bench at fast with CLK running, analog and clock currents printed apart, logic
+       netlist included.
+     - bench runs on the schematic; the logic netlist is not built, so open
+   * - DR-4
+     - Gain measurement with the held input on a stage-1 threshold puts a stage-2 residue at
+       -VR: d3 = 0 always and G2 reads 3.75.
+     - serious
+     - Held input 5/32 VR with the forcing of the plan; averages containing d3 = 0 or 15 are
+       rejected and flagged.
+     - Model and logic tests at true gains 4.2, 3.92 and 3.68, and an input on a threshold
+       raising the flag.
+     - open: gain measurement not built
+   * - DR-5
+     - The flash latched as the OTA output steering switch opened; its charge kicks the held
+       node by about one flash LSB.
+     - serious
+     - Comparators fed by the OTA latch half a tick before the end of the phase, while the
+       OTA drives their node.
+     - convert bench at slow; a run with the latch moved onto the steering edge.
+     - timing built in clkgen; slow run open
+   * - DR-6
+     - After a long power-down the SC CMFB sense capacitors sit about 0.45 V off and gap-only
+       refresh needs 17 gaps: wake 1.7 us.
+     - serious
+     - CMFB refreshed on every tick during the first conversions after enable.
+     - Wake run of the static bench from power-down with the sense capacitors preset to the
+       power-down value and to the opposite rail, at slow and fast.
+     - open: refresh built, wake run not yet
+   * - DR-7
+     - CKO's phase was undefined; a capture while T1/T3 or T2 regenerate is off by 8 or 32
+       LSB.
+     - serious
+     - CKO rises at tick 8; T1/T3 valid ticks 1-31, T2 17+D to 15+D; b and D change on CKO.
+     - Whole converter with the logic co-simulated at slow and fast, D = 0 and 7.
+     - open: logic not built; the convert bench captures on CKO
+   * - DR-8
+     - With a constant-gm bias the OTA current rises 1.9x from -40 to 85 C and A0 falls to
+       39-42 dB at fast.
+     - serious
+     - A0 >= 46 dB also at fast; temperature tolerance of retained codes stated.
+     - loop bench a0_db at every corner; convert at fast includes the end levels.
+     - open: corners not closed
+   * - DR-9
+     - CI: the serial 64-level static run alone takes 10 to 21 minutes at slow.
+     - serious
+     - Static bench runs 4 parallel runs of 16 levels and the wake run; budget 180
+       core-minutes.
+     - Run time of each bench at typical, extrapolated to the CI total (``doc/runtimes.md``).
+     - see ``doc/runtimes.md``
+   * - DR-10
+     - I = I_full (2 + b) / 9 reaches the floor before the 5 % stop; ties steer D.
+     - serious
+     - I = I_full (1 + b) / 8; D moves only when G1/G1r is more than 1 % below G2/G2r; stop
+       reason kept.
+     - Model search at three corners over 20 seeds; the logic bench checks the sequence.
+     - open: search not built; the bias DAC is (1 + b) / 8
+   * - DR-11
+     - SNDR budget left out the flash threshold error (8 mV sigma gives 46.7 dB).
+     - minor
+     - Comparator threshold sigma <= 5 mV, an explicit budget line.
+     - Model sndr_stretch with mismatch offsets and with ideal thresholds.
+     - open: model SNDR not built
+   * - DR-12
+     - A few mV of OTA offset push the G2 measurement below the last flash threshold, the
+       average is rejected and calibration has no way on.
+     - serious
+     - On a rejected G2 average, repeat with d1 forced to 0 and d2 to 2 and 3; budget the
+       OTA offset; run the search in the logic bench at both offset limits.
+     - Logic bench at both offset limits.
+     - open: rule written into the start-up description; engine not built
+   * - DR-13
+     - The start-up engine measures its reference gains before the OTA is biased (bias and
+       CMFB need about 8 conversions), so G2r reads 14 % low.
+     - serious
+     - The engine takes EN, waits at least 10 CKO cycles after each EN rise, restarts an
+       unfinished search from b = 7, D = 0, and discards the first conversions after every
+       bias, duty or force change.
+     - Logic bench with EN falling during a search; converter co-simulation from enable.
+     - open: rule written into the start-up description; engine not built
+   * - DR-14
+     - The SNDR row leaves out the sampling switch, the main error near Nyquist.
+     - serious
+     - Simulate bootsw with its real load near 5 MHz at each corner and carry its
+       amplitude- and slope-dependent error into the model.
+     - bootsw distortion bench at every corner; model sndr_db with the term.
+     - open: not built
+   * - DR-15
+     - The wake row can pass with the OTA still off at mid-scale, where both residues are
+       small.
+     - serious
+     - Wake is run at code 140 (r1 about 0.41 VR, r2 about -0.38 VR) from the operating
+       point with EN low.
+     - Wake run of the static bench at code 140.
+     - open: static bench not built

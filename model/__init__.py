@@ -1,0 +1,1 @@
+"""blapipe behavioural model: recombination, ideal pipeline, bench measurements."""

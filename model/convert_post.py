@@ -1,0 +1,108 @@
+"""Code errors of the converter bench from its captured stage decisions.
+
+The bench writes one row per rising CKO edge: the edge time, the differential source
+voltage at the sampling instant of the sample whose stage-1 digit that edge captures,
+the supply, and the 27 decision outputs. At edge k the stage-1 digit belongs to
+sample k and the stage-2 and flash digits to sample k - 1.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model.recombine import VR, code, flash_digit, stage_digit
+
+COLUMNS = (["edge", "time", "vin", "vdd"] + [f"t1_{i}" for i in range(1, 7)]
+           + [f"t2_{i}" for i in range(1, 7)] + [f"t3_{i}" for i in range(1, 16)])
+LEVELS = [((level + 0.5) / 128 - 1) * VR for level in range(8, 256, 16)]
+LEVEL_MATCH = 1e-4
+MARGINAL = 0.2
+
+
+def read(path):
+    """Rows of the decision file as a float array, with every column checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != COLUMNS:
+        raise ValueError(f"{path}: header is not {' '.join(COLUMNS)}")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(COLUMNS):
+        raise ValueError(f"{path}: expected at least 2 rows of {len(COLUMNS)} numbers")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path}: a value is not finite")
+    return rows
+
+
+def sample_codes(rows):
+    """Time and code of every sample with both of its CKO edges in the file."""
+    found = []
+    for now, after in zip(rows[:-1], rows[1:]):
+        first, _ = bits(now)
+        second, _ = bits(after)
+        found.append((after[1], code(stage_digit(first[0:6]), stage_digit(second[6:12]), flash_digit(second[12:27]))))
+    return found
+
+
+def bits(row):
+    """Decision bits of one row, and how many sat between the rails."""
+    vdd = row[3]
+    if not 0.9 < vdd < 1.5:
+        raise ValueError(f"supply of {vdd} V read in the decision file")
+    levels = row[4:] / vdd
+    marginal = int(np.sum((levels > MARGINAL) & (levels < 1 - MARGINAL)))
+    return (levels > 0.5).astype(int), marginal
+
+
+def codes(rows, levels=LEVELS):
+    """(expected, code) of every sample at one of the levels, and the marginal bit count."""
+    found, marginal = [], 0
+    for now, after in zip(rows[:-1], rows[1:]):
+        level = [target for target in levels if abs(now[2] - target) < LEVEL_MATCH]
+        if not level:
+            continue
+        first, count_first = bits(now)
+        second, count_second = bits(after)
+        marginal += count_first + count_second
+        d1 = stage_digit(first[0:6])
+        d2 = stage_digit(second[6:12])
+        d3 = flash_digit(second[12:27])
+        expected = int(np.floor((level[0] / VR + 1) * 128))
+        found.append((expected, code(d1, d2, d3)))
+    seen = {expected for expected, _ in found}
+    wanted = {int(np.floor((level / VR + 1) * 128)) for level in levels}
+    if seen != wanted:
+        raise ValueError(f"levels never converted: {sorted(wanted - seen)}")
+    return found, marginal
+
+
+def errors(found):
+    """Largest code error, and the largest after the mean error is removed (LSB)."""
+    difference = np.array([got - expected for expected, got in found], dtype=float)
+    return float(np.max(np.abs(difference))), float(np.max(np.abs(difference - difference.mean())))
+
+
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / (argv[1] if len(argv) > 1 else "decisions.txt")
+    try:
+        found, marginal = codes(read(path))
+    except ValueError as error:
+        print(f"convert_post: {error}", file=sys.stderr)
+        return 1
+    err, inl = errors(found)
+    for expected, got in found:
+        print(f"level {expected:3d}: code {got:3d}")
+    print(f"err_lsb = {err:g}")
+    print(f"inl_lsb = {inl:g}")
+    print(f"marginal_bits = {marginal}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,96 @@
+"""Converter decks with DC input levels, for the convert and static benches."""
+import sys
+from pathlib import Path
+
+from model.convert_post import COLUMNS
+from model.recombine import VR
+
+TICK = 3.125e-9
+PERIOD = 32 * TICK
+ENABLE = 40e-9
+FIRST_TICK = ENABLE + 3 * TICK
+WARM = 8
+CHANGE_TICK = 7
+CONVERT_LEVELS = list(range(8, 256, 16))
+WARM_LEVEL = 128
+
+
+def differential(code):
+    """Differential input at the centre of a code, in volts."""
+    return ((code + 0.5) / 128 - 1) * VR
+
+
+def schedule(levels, warm=WARM):
+    """Times and differential levels of the input steps: one level a conversion after the warm-up."""
+    steps = [(0.0, differential(WARM_LEVEL))]
+    for index, code in enumerate(levels):
+        steps.append((FIRST_TICK + (warm + index) * PERIOD + CHANGE_TICK * TICK, differential(code)))
+    return steps
+
+
+def pwl(name, node, steps, sign):
+    lines = [f"v{name} {node} 0 pwl(0 {{vcm{sign * steps[0][1] / 2:+.7f}}}"]
+    previous = steps[0][1]
+    for time, level in steps[1:]:
+        lines.append(f"+ {time * 1e9:.3f}n {{vcm{sign * previous / 2:+.7f}}}")
+        lines.append(f"+ {time * 1e9 + 0.1:.3f}n {{vcm{sign * level / 2:+.7f}}}")
+        previous = level
+    lines.append("+ )")
+    return lines
+
+
+def edges(levels, warm=WARM):
+    """CKO edges to read: the last level's flash digit arrives two edges after it is applied."""
+    return warm + len(levels) + 2
+
+
+def capture(count, stop, decisions="decisions.txt"):
+    """Analysis from zero, and the decisions at each of the first count CKO edges written to a file."""
+    bits = COLUMNS[4:]
+    lines = [".save v(cko) v(srcp) v(srcn) v(pvdd)", ".save " + " ".join(f"v({name})" for name in bits),
+             f".tran 1n {stop * 1e9:.1f}n 0 1n uic", ".control", "run", "echo figures from the schematic of every block",
+             "let half = v(pvdd)[0] / 2", f"let tick = {TICK * 1e9:g}n", f"echo \"{' '.join(COLUMNS)}\" > {decisions}",
+             "let k = 1", f"while k <= {count}", "  meas tran tcko when v(cko)=$&half rise=$&k",
+             "  let tsample = tcko - 8.5 * tick", "  let tread = tcko + 0.3n",
+             "  meas tran vinp find v(srcp) at=$&tsample", "  meas tran vinn find v(srcn) at=$&tsample",
+             "  let vin = vinp - vinn", "  meas tran vsup find v(pvdd) at=$&tread",
+             "  set row = \"$&k $&tcko $&vin $&vsup\""]
+    for name in bits:
+        lines += [f"  meas tran b find v({name}) at=$&tread", "  set row = \"$row $&b\""]
+    lines += [f"  echo $row >> {decisions}", "  let k = k + 1", "end", ".endc"]
+    return lines
+
+
+def stop_time(count):
+    """End of a run that reads count CKO edges."""
+    return FIRST_TICK + (count - 1) * PERIOD + 8 * TICK + 5e-9
+
+
+def body(levels, warm=WARM):
+    """Sources, analysis and capture of a converter run at DC levels (pins from benches/pins.inc)."""
+    steps = schedule(levels, warm)
+    count = edges(levels, warm)
+    lines = [f"* differential input, one level a conversion from conversion {warm} on"]
+    lines += pwl("srcp", "srcp", steps, 1) + pwl("srcn", "srcn", steps, -1) + [""]
+    return lines + capture(count, stop_time(count))
+
+
+def convert_deck():
+    lines = ["blapipe convert: 16 DC levels at code centres, b = 7, D = 0, design gains",
+             "* written by python3 -m model.decks; edit the generator, not this file",
+             ".include benches/pins.inc", ""]
+    return "\n".join(lines + body(CONVERT_LEVELS) + [".end"]) + "\n"
+
+
+def main(argv):
+    if argv[1:] != ["convert"]:
+        print("usage: python3 -m model.decks convert", file=sys.stderr)
+        return 2
+    path = Path(__file__).resolve().parent.parent / "benches" / "convert.sp"
+    path.write_text(convert_deck())
+    print(f"decks: {path} written")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
