@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/blapipe.toml
 
-.PHONY: setup tables test pytest signoff convert alternate clean
+.PHONY: setup tables test pytest signoff convert alternate static residue clean
 
 setup: $(VENV)/ready
 
@@ -29,7 +29,13 @@ convert: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) convert --corner tt --samples 0
 
 alternate: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/longruns.toml alternate --corner tt --samples 0
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml alternate --corner tt --samples 0
+
+static: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml static --samples 0
+
+residue: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml residue --corner slow --samples 0
 
 clean:
 	rm -rf build

@@ -1,16 +1,18 @@
 clkgen testbench
 
-.param duty=0
+.param duty=0 t_off=935n
 .param bit0={duty-2*floor(duty/2)} bit1={floor(duty/2)-2*floor(duty/4)} bit2={floor(duty/4)}
 
-* supply
-vsup pvdd 0 {vdd}
+* feed the supply
+* Ramp the supply from zero because the operating point of the parked
+* flops fails to converge at the slow corner.
+vsup pvdd 0 pwl(0 0 5n {vdd})
 rsup pvdd vdda 1
 
-* clock, enable and duty code
+* drive the clock, enable and duty code
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.4625n 3.125n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 200.3n 0 200.4n {vdd} 1130n {vdd} 1130.1n 0)
+ven en_src 0 pwl(0 0 20.3n 0 20.4n {vdd} {t_off} {vdd} {t_off+0.1n} 0)
 ren en_src en 50
 vd2 d2_src 0 {vdd*bit2}
 vd1 d1_src 0 {vdd*bit1}
@@ -21,7 +23,7 @@ rd0 d0_src d0 50
 
 xdut clk en d2 d1 d0 cko p1 p1b p1e p1eb p2 p2b p2e p2eb g0 g0b gr grb l1 l2 cr crb vdda 0 clkgen
 
-* switch and comparator loads
+* load the outputs like the switches and comparators
 cp1 p1 0 300f
 cp1b p1b 0 300f
 cp2 p2 0 300f
@@ -40,22 +42,37 @@ ccko cko 0 20f
 ccr cr 0 30f
 ccrb crb 0 30f
 
+* Relax reltol because the deck holds only logic edges. The stock 1e-4
+* makes the run about 1.7 times longer and moves no edge by
+* more than about 10 ps.
+.option reltol=1e-3
+
 .control
 set num_threads=1
 save v(pvdd) v(clk) v(en) v(xdut.gap0) i(vsup) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb) v(g0) v(g0b) v(gr) v(grb) v(l1) v(l2) v(cko) v(cr) v(crb)
 let period = 3.125e-9
-let nonoverlap_all = 1
+let nonoverlap_all = 1e6
 let i_run_all = 0
-let i_pd_all = 0
+let i_pd_all = -1e9
 
+* Run duty code 0 through nine conversions for the refresh change-over,
+* and code 7 through two conversions only.
 foreach code 0 7
-  alterparam duty=$code
+  if $code = 0
+    alterparam duty=0
+    alterparam t_off=935n
+    set t_stop = 975n
+  else
+    alterparam duty=$code
+    alterparam t_off=239.3n
+    set t_stop = 280n
+  end
   reset
   echo "running duty code $code"
-  tran 10p 1260n
+  tran 200p $t_stop
 
-  * tick grid
-  let vh = v(pvdd)[0] / 2
+  * find the tick grid
+  let vh = vecmax(v(pvdd)) / 2
   meas tran t_clk when v(clk)=$&vh rise=1
   meas tran t_gap when v(xdut.gap0)=$&vh rise=1
   meas tran t_en when v(en)=$&vh rise=1
@@ -67,7 +84,7 @@ foreach code 0 7
   let t_late = t_conv + 24 * period
   let cycles = (t_first - t_en) / period
 
-  * edges of the second conversion
+  * measure the edges of the second conversion
   meas tran p1r when v(p1)=$&vh rise=1 td=$&t_conv
   meas tran p1f when v(p1)=$&vh fall=1 td=$&t_conv
   meas tran p1bf when v(p1b)=$&vh fall=1 td=$&t_conv
@@ -112,7 +129,7 @@ foreach code 0 7
   echo "p1_skew_ps_d$code = $&p1_skew_ps"
   echo "p2_skew_ps_d$code = $&p2_skew_ps"
 
-  * gaps between phases
+  * measure the gaps between phases
   meas tran p2f0 when v(p2)=$&vh fall=1 td=$&t_prev
   meas tran g0r when v(g0)=$&vh rise=1 td=$&t_prev
   meas tran g0f when v(g0)=$&vh fall=1 td=$&t_prev
@@ -133,21 +150,26 @@ foreach code 0 7
     let nonoverlap_all = gap_ps
   end
 
-  * refresh duty before and after the eighth conversion
-  let t_c7 = t_first + 7 * 32 * period
-  let t_c8 = t_first + 8 * 32 * period
-  let t_c9 = t_first + 9 * 32 * period
-  meas tran cr7 avg v(cr) from=$&t_c7 to=$&t_c8
-  meas tran cr8 avg v(cr) from=$&t_c8 to=$&t_c9
-  let cr_duty_conv7 = cr7 / (2 * vh)
-  let cr_duty_conv8 = cr8 / (2 * vh)
-  echo "cr_duty_conv7_d$code = $&cr_duty_conv7"
-  echo "cr_duty_conv8_d$code = $&cr_duty_conv8"
+  * check the refresh duty before and after the eighth conversion
+  if $code = 0
+    let t_c7 = t_first + 7 * 32 * period
+    let t_c8 = t_first + 8 * 32 * period
+    let t_c9 = t_first + 9 * 32 * period
+    meas tran cr7 avg v(cr) from=$&t_c7 to=$&t_c8
+    meas tran cr8 avg v(cr) from=$&t_c8 to=$&t_c9
+    let cr_duty_conv7 = cr7 / (2 * vh)
+    let cr_duty_conv8 = cr8 / (2 * vh)
+    echo "cr_duty_conv7 = $&cr_duty_conv7"
+    echo "cr_duty_conv8 = $&cr_duty_conv8"
+  end
 
-  * supply current running and parked
-  let t_park = t_off + 50e-9
-  let t_end = 1.26e-6
-  meas tran irun avg i(vsup) from=$&t_conv to=$&t_c9
+  * measure the supply current running and parked
+  * Average over whole clock periods, because the CLK pin still toggles
+  * and its coupling charge cancels only over full cycles.
+  let t_park = t_off + 15e-9
+  let t_end = t_park + 7 * period
+  let t_run = t_conv + 32 * period
+  meas tran irun avg i(vsup) from=$&t_conv to=$&t_run
   meas tran ipd avg i(vsup) from=$&t_park to=$&t_end
   let i_run = -irun * 1e6
   let i_pd = -ipd * 1e6
@@ -160,7 +182,7 @@ foreach code 0 7
     let i_pd_all = i_pd
   end
 
-  * parked levels
+  * check the parked levels
   let park_high = 0
   foreach node p1 p1e p2 p2e g0 gr l1 l2 cr cko
     meas tran level max v($node) from=$&t_park to=$&t_end
@@ -179,8 +201,8 @@ foreach code 0 7
   echo "park_low_v_d$code = $&park_low"
 end
 
-* figures over both codes
-let p_run_uw = i_run_all * v(pvdd)[0]
+* report the figures over both codes
+let p_run_uw = i_run_all * vecmax(v(pvdd))
 echo "cycles_to_first = $&cycles"
 echo "nonoverlap_ps = $&nonoverlap_all"
 echo "i_run_ua = $&i_run_all"

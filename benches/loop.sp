@@ -75,6 +75,7 @@ rdcp2 sp2 vcmi 100meg
 rdcn2 sn2 vcmi 100meg
 
 .control
+echo figures from the schematic of ota, cmfb and biasdac
 set num_threads=1
 
 * b = 7 runs: ac1 to ac4

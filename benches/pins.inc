@@ -16,7 +16,9 @@ rrn vrn vrefn 10
 vvcm vcms 0 pwl(0 0 20n {vcm})
 rvcm vcms vcm 10
 .param clkhigh={vdd}
-vclk clks 0 pulse(0 {clkhigh} 0 100p 100p 1.4625n 3.125n)
+* tick is 3.125 ns; the residue bench reruns at four times that
+.param tick=3.125n
+vclk clks 0 pulse(0 {clkhigh} 0 100p 100p {tick/2-100p} {tick})
 rclk clks clk 50
 .param enhigh={vdd}
 ven ens 0 pwl(0 0 40n 0 40.1n {enhigh})

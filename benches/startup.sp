@@ -55,6 +55,7 @@ cloadnb outnb 0 240f
 .save v(pvdd) v(ena) v(vddb) i(vmetera) i(vmeterb) v(outpa) v(outna) v(outpb) v(outnb)
 
 .control
+echo figures from the schematic of biasdac and ota
 set num_threads=1
 tran 0.1n 2.5u
 

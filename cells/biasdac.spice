@@ -35,35 +35,35 @@ xmpdvbnc VBNC ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * current DAC, one unit per switch
 * gm/ID 18 at L=1, tt (mos_tt)
 xmdac0 VBP NB DS0 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Ron 0.9k.um at 0 V, L=0.13 (ron_tt)
+* Ron 0.83k.um at 0 V, L=0.13 (ron_tt)
 xmdacsw0 DS0 EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gm/ID 18 at L=1, tt (mos_tt)
 xmdac1 VBP NB DS1 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Ron 0.9k.um at 0 V, L=0.13 (ron_tt)
+* Ron 0.83k.um at 0 V, L=0.13 (ron_tt)
 xmdacsw1 DS1 B0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gm/ID 18 at L=1, tt (mos_tt)
 xmdac2 VBP NB DS2 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Ron 0.9k.um at 0 V, L=0.13 (ron_tt)
+* Ron 0.83k.um at 0 V, L=0.13 (ron_tt)
 xmdacsw2 DS2 B1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gm/ID 18 at L=1, tt (mos_tt)
 xmdac3 VBP NB DS3 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Ron 0.9k.um at 0 V, L=0.13 (ron_tt)
+* Ron 0.83k.um at 0 V, L=0.13 (ron_tt)
 xmdacsw3 DS3 B1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gm/ID 18 at L=1, tt (mos_tt)
 xmdac4 VBP NB DS4 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Ron 0.9k.um at 0 V, L=0.13 (ron_tt)
+* Ron 0.83k.um at 0 V, L=0.13 (ron_tt)
 xmdacsw4 DS4 B2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gm/ID 18 at L=1, tt (mos_tt)
 xmdac5 VBP NB DS5 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Ron 0.9k.um at 0 V, L=0.13 (ron_tt)
+* Ron 0.83k.um at 0 V, L=0.13 (ron_tt)
 xmdacsw5 DS5 B2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gm/ID 18 at L=1, tt (mos_tt)
 xmdac6 VBP NB DS6 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Ron 0.9k.um at 0 V, L=0.13 (ron_tt)
+* Ron 0.83k.um at 0 V, L=0.13 (ron_tt)
 xmdacsw6 DS6 B2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gm/ID 18 at L=1, tt (mos_tt)
 xmdac7 VBP NB DS7 VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Ron 0.9k.um at 0 V, L=0.13 (ron_tt)
+* Ron 0.83k.um at 0 V, L=0.13 (ron_tt)
 xmdacsw7 DS7 B2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * cascoded PMOS diode

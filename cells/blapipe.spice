@@ -5,6 +5,17 @@
 + T2_1 T2_2 T2_3 T2_4 T2_5 T2_6
 + T3_1 T3_2 T3_3 T3_4 T3_5 T3_6 T3_7 T3_8 T3_9 T3_10 T3_11 T3_12 T3_13 T3_14 T3_15 CKO
 
+* supply and reference decoupling
+* 4 x 2.4 pF on VDD keeps the clock edges' charge local; 2.4 pF on each reference
+* holds the DAC charge of a stage (up to 0.16 pC) within a few mV
+xdvdd1 VDD VSS cap_cmim w=40u l=40u
+xdvdd2 VDD VSS cap_cmim w=40u l=40u
+xdvdd3 VDD VSS cap_cmim w=40u l=40u
+xdvdd4 VDD VSS cap_cmim w=40u l=40u
+xdrefp VREFP VSS cap_cmim w=40u l=40u
+xdrefn VREFN VSS cap_cmim w=40u l=40u
+xdvcm VCM VSS cap_cmim w=40u l=40u
+
 * clocks
 xclk CLK EN D2 D1 D0 CKO P1 P1B P1E P1EB P2 P2B P2E P2EB G0 G0B GR GRB L1 L2 CR CRB VDD VSS clkgen
 

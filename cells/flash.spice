@@ -2,6 +2,7 @@
 
 .subckt flash INP INN CK R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VDD VSS
 
+* one comparator per threshold
 xc1 INP INN R1 R15 CK T1 q1 VDD VSS strongarm
 xc2 INP INN R2 R14 CK T2 q2 VDD VSS strongarm
 xc3 INP INN R3 R13 CK T3 q3 VDD VSS strongarm

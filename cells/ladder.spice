@@ -2,12 +2,12 @@
 
 .subckt ladder VREFP VREFN EN R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 VDD VSS
 
-* enable switches
+* switch the ladder on
 xinv enb EN VDD VSS sg13g2_inv_1
 xmp top enb VREFP VDD sg13_lv_pmos w=10u l=0.13u ng=1 m=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ Ron 4.4k.um at 0.8 V, L=0.13, tt (ron_tt)
 xmn bottom EN VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=1 m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ Ron 2.5k.um at 0.32 V, L=0.13, tt (ron_tt)
 
-* resistor string
+* divide the references
 * The end units are shortened by the on-resistance of the enable switches, so the taps sit on
 * their nominal levels at the typical corner.
 xr16 top R15 VSS rppd w=2u l=3.27u
@@ -27,21 +27,21 @@ xr3 R3 R2 VSS rppd w=2u l=3.6u
 xr2 R2 R1 VSS rppd w=2u l=3.6u
 xr1 R1 bottom VSS rppd w=2u l=3.27u
 
-* tap decoupling
-xc1 R1 VSS cap_cmim w=20u l=20u
-xc2 R2 VSS cap_cmim w=20u l=20u
-xc3 R3 VSS cap_cmim w=20u l=20u
-xc4 R4 VSS cap_cmim w=20u l=20u
-xc5 R5 VSS cap_cmim w=20u l=20u
-xc6 R6 VSS cap_cmim w=20u l=20u
-xc7 R7 VSS cap_cmim w=20u l=20u
-xc8 R8 VSS cap_cmim w=20u l=20u
-xc9 R9 VSS cap_cmim w=20u l=20u
-xc10 R10 VSS cap_cmim w=20u l=20u
-xc11 R11 VSS cap_cmim w=20u l=20u
-xc12 R12 VSS cap_cmim w=20u l=20u
-xc13 R13 VSS cap_cmim w=20u l=20u
-xc14 R14 VSS cap_cmim w=20u l=20u
-xc15 R15 VSS cap_cmim w=20u l=20u
+* decouple the taps
+xc1 R1 VSS cap_cmim w=30u l=30u
+xc2 R2 VSS cap_cmim w=30u l=30u
+xc3 R3 VSS cap_cmim w=30u l=30u
+xc4 R4 VSS cap_cmim w=30u l=30u
+xc5 R5 VSS cap_cmim w=30u l=30u
+xc6 R6 VSS cap_cmim w=30u l=30u
+xc7 R7 VSS cap_cmim w=30u l=30u
+xc8 R8 VSS cap_cmim w=30u l=30u
+xc9 R9 VSS cap_cmim w=30u l=30u
+xc10 R10 VSS cap_cmim w=30u l=30u
+xc11 R11 VSS cap_cmim w=30u l=30u
+xc12 R12 VSS cap_cmim w=30u l=30u
+xc13 R13 VSS cap_cmim w=30u l=30u
+xc14 R14 VSS cap_cmim w=30u l=30u
+xc15 R15 VSS cap_cmim w=30u l=30u
 
 .ends ladder

@@ -75,6 +75,44 @@ def body(levels, warm=WARM):
     return lines + capture(count, stop_time(count))
 
 
+RESIDUE_LEVELS = [52, 76, 84, 108, 116, 140, 148, 172]
+RESIDUE_WARM = 4
+SLOWER = 4
+
+
+def residue_deck():
+    """Stage-1 residue at the end of phi1, at the bench clock and at a four times slower one."""
+    lines = ["blapipe residue: stage-1 residue at the end of phi1 against a 4x slower clock, b = 7, D = 0",
+             "* written by python3 -m model.decks residue; edit the generator, not this file",
+             ".include benches/pins.inc", "", "* input steps at tick 7 of each conversion, in ticks so that they follow the clock"]
+    for name, node, sign in (("srcp", "srcp", 1), ("srcn", "srcn", -1)):
+        previous = differential(WARM_LEVEL)
+        points = [f"v{name} {node} 0 pwl(0 {{vcm{sign * previous / 2:+.7f}}}"]
+        for index, code in enumerate(RESIDUE_LEVELS):
+            tick = 3 + (RESIDUE_WARM + index) * 32 + CHANGE_TICK
+            points.append(f"+ {{{ENABLE * 1e9:g}n+{tick}*tick}} {{vcm{sign * previous / 2:+.7f}}}")
+            points.append(f"+ {{{ENABLE * 1e9:g}n+{tick}*tick+100p}} {{vcm{sign * differential(code) / 2:+.7f}}}")
+            previous = differential(code)
+        lines += points + ["+ )"]
+    falls = RESIDUE_WARM + len(RESIDUE_LEVELS) + 1
+    stop = FIRST_TICK + falls * PERIOD + 5e-9
+    lines += ["", ".save v(xdut.p1) v(xdut.outp) v(xdut.outn) v(pvdd)", f".tran 1n {stop * 1e9:.1f}n 0 1n uic",
+              ".control", "run", "echo figures from the schematic of every block", "let half = v(pvdd)[0] / 2",
+              f"let fast = vector({len(RESIDUE_LEVELS)})", "let k = 0", f"while k < {len(RESIDUE_LEVELS)}",
+              f"  let fall = k + {RESIDUE_WARM + 2}", "  meas tran tend when v(xdut.p1)=$&half fall=$&fall",
+              "  let tread = tend - 0.15n", "  meas tran r find v(xdut.outp)-v(xdut.outn) at=$&tread",
+              "  let fast[k] = r", "  let k = k + 1", "end",
+              f"alterparam tick={3.125 * SLOWER:g}n", "reset",
+              f"tran 1n {stop * SLOWER * 1e9:.1f}n 0 1n uic", "let half = v(pvdd)[0] / 2",
+              "let err = 0", "let k = 0", f"while k < {len(RESIDUE_LEVELS)}",
+              f"  let fall = k + {RESIDUE_WARM + 2}", "  meas tran tend when v(xdut.p1)=$&half fall=$&fall",
+              "  let tread = tend - 0.15n", "  meas tran r find v(xdut.outp)-v(xdut.outn) at=$&tread",
+              "  let d = abs(r - tran1.fast[k])", "  if d > err", "    let err = d", "  end",
+              "  let k = k + 1", "end",
+              "let err_pct = err * 100", "print err_pct", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def convert_deck():
     lines = ["blapipe convert: 16 DC levels at code centres, b = 7, D = 0, design gains",
              "* written by python3 -m model.decks; edit the generator, not this file",
@@ -82,12 +120,15 @@ def convert_deck():
     return "\n".join(lines + body(CONVERT_LEVELS) + [".end"]) + "\n"
 
 
+WRITERS = {"convert": convert_deck, "residue": residue_deck}
+
+
 def main(argv):
-    if argv[1:] != ["convert"]:
-        print("usage: python3 -m model.decks convert", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in WRITERS:
+        print(f"usage: python3 -m model.decks {'|'.join(WRITERS)}", file=sys.stderr)
         return 2
-    path = Path(__file__).resolve().parent.parent / "benches" / "convert.sp"
-    path.write_text(convert_deck())
+    path = Path(__file__).resolve().parent.parent / "benches" / f"{argv[1]}.sp"
+    path.write_text(WRITERS[argv[1]]())
     print(f"decks: {path} written")
     return 0
 

@@ -1,0 +1,70 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from
+schematic simulations at the corner named.
+
+## OTA core
+
+- **Wide single-finger devices.** A 48 um single-finger PMOS carried about a sixth of the
+  current its gm/ID point predicts. The PSP model misbehaves at large finger widths. Every device
+  now has its finger count chosen so that a finger is at most 8 um wide, with the kit's
+  junction-area formulas.
+- **Loop bench injection.** An `alter` line setting both acmag and acphase dropped the phase,
+  so the differential injection was in fact common mode. Each parameter now has its own `alter`
+  line.
+- **DC paths in the loop bench.** 1 GOhm resistors against gate leakage shifted the operating
+  point by 20 to 35 mV. The summing nodes now get 100 MOhm and the CMFB servo 10 MOhm.
+- **Low A0 (43 dB, tt).** The PMOS loads were in triode, the sinks near triode and the input
+  pair's output resistance low. The sinks are now L = 2 um, the input pair L = 0.35 um, the output
+  branch runs about 30 uA and VBPC is lower. A0 is 50.6 dB at tt.
+- **Supply-ramp deadlock (slow).** A high VBPC held VBN and VBNC off, and they held VBPC high.
+  The VBPC branch is now fed from the constant-gm core.
+- **Power-down current of 40 uA.** The clamp of VBPC to ground drew current through the VBPC
+  diode stack. VBPC is now clamped to VDD.
+- **CMFB charge injection (+26 mV common-mode error).** L = 0.5 um, W = 1 um switches injected
+  too much charge. The switches are now L = 0.35 um, W = 0.5 um, NMOS-only on the control-node
+  side, and the sense and refresh capacitors were raised to 100 and 25 fF.
+- **Leaky CMC clamp at 85 C.** A long-L clamp leaked and moved the common mode at fast by
+  +18 mV. It is now a stacked pair of minimum-length devices.
+- **VBN mirror error (about 17 %).** The replica cascode in the VBN branch ran near triode. The
+  sink widths were trimmed by simulation at tt; the remaining spread over corners shows as the
+  +-10 mV common-mode error listed as open.
+
+## Comparators and ladder
+
+- **Decision repeated at 0.5 mV.** A NAND latch fed straight from the StrongARM nodes loaded
+  the two sides differently with the stored state, so the comparator repeated its previous
+  decision at 0.5 mV overdrive. Inverters now buffer both latch nodes.
+- **Two-NOR set-reset latch too slow.** Two gate delays in series gave 1.14 ns at slow. The
+  output is now a directly driven stage with a weak keeper.
+- **Kickback from large input pairs.** Input pairs sized for 5 mV sigma (5/0.5 um) had 8 and
+  29 fF of input capacitance; kickback pulled the taps down by 70 mV and gave 26 threshold
+  errors at tt. The pairs are now 2/0.35 um and the tap capacitors 1.35 pF. The remaining
+  errors on the OTA-output node and the 10 mV sigma are listed as open.
+- **Comparator bench steps.** `tran 10p` forced a 10 ps step (runs over 8 minutes); `>` in a
+  control block is redirection (use `gt`); `max(a, b)` of two scalars is not their maximum.
+
+## Clock generator
+
+- **Slow-corner operating point failed** ("timestep too small" with parked flops at -40 C).
+  The bench ramps VDD from 0.
+- **Power-down current read high.** Averaging over a window of partial CLK periods kept the
+  pin's coupling charge. The average now spans whole periods.
+- **Run aborted 0.5 ns after EN fell on a CLK falling edge** ("timestep too small"). The bench
+  moved that edge into CLK high; the cause is not explained yet.
+- **Library flops dominate the converter's run time.** 23 library flops of 34 devices each
+  made the clock generator 1,166 of the converter's 2,400 devices. They were replaced by the
+  project's static flop `dffr` (26 devices, clocked keepers). A first version with ratioed
+  keepers at L = 0.5 um never toggled at slow, -40 C, because long devices have the lower
+  threshold in this kit; a version that reset only the slave took the master's value when the
+  reset was released with CLK high.
+
+## Converter
+
+- **Operating point of the whole converter.** With EN low most nodes of the converter sit
+  between switches that are off, and ngspice's operating point (gmin and source stepping) did
+  not converge in several minutes. The converter benches start from zero (`uic`) with the supply
+  and references ramping up in 20 ns and EN rising at 40 ns, as a power-up does.
+- **Run time.** A whole-converter transient with `.tran 50p` capped the time step at 50 ps and
+  took about 110 ms a time point. The benches now give the step (1 ns) and the maximum step
+  (1 ns) and let the truncation error set the step near clock edges.
