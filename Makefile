@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/blapipe.toml
 
-.PHONY: setup tables test pytest signoff convert alternate static residue clean
+.PHONY: setup tables test pytest signoff convert power alternate static residue bootsw clean
 
 setup: $(VENV)/ready
 
@@ -26,7 +26,10 @@ signoff: setup
 test: pytest signoff
 
 convert: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) convert --corner tt --samples 0
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml convert --corner tt --samples 0
+
+power: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml power --corner tt --samples 0
 
 alternate: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml alternate --corner tt --samples 0
@@ -36,6 +39,9 @@ static: setup
 
 residue: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml residue --corner slow --samples 0
+
+bootsw: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml bootsw --samples 0
 
 clean:
 	rm -rf build

@@ -2,71 +2,71 @@ blapipe memory run: input alternating +-0.6 FS, b = 7, D = 0
 * written by python3 -m model.alternate deck; edit the generator, not this file
 .include benches/pins.inc
 
-* differential input, one level a conversion from conversion 8 on
+* differential input, one level a conversion from conversion 0 on
 vsrcp srcp 0 pwl(0 {vcm+0.0009766}
-+ 871.250n {vcm+0.0009766}
++ 71.250n {vcm+0.0009766}
++ 71.350n {vcm+0.1494141}
++ 171.250n {vcm+0.1494141}
++ 171.350n {vcm+0.1494141}
++ 271.250n {vcm+0.1494141}
++ 271.350n {vcm+0.1494141}
++ 371.250n {vcm+0.1494141}
++ 371.350n {vcm-0.1494141}
++ 471.250n {vcm-0.1494141}
++ 471.350n {vcm-0.1494141}
++ 571.250n {vcm-0.1494141}
++ 571.350n {vcm-0.1494141}
++ 671.250n {vcm-0.1494141}
++ 671.350n {vcm+0.1494141}
++ 771.250n {vcm+0.1494141}
++ 771.350n {vcm-0.1494141}
++ 871.250n {vcm-0.1494141}
 + 871.350n {vcm+0.1494141}
 + 971.250n {vcm+0.1494141}
-+ 971.350n {vcm+0.1494141}
-+ 1071.250n {vcm+0.1494141}
++ 971.350n {vcm-0.1494141}
++ 1071.250n {vcm-0.1494141}
 + 1071.350n {vcm+0.1494141}
 + 1171.250n {vcm+0.1494141}
 + 1171.350n {vcm-0.1494141}
 + 1271.250n {vcm-0.1494141}
-+ 1271.350n {vcm-0.1494141}
-+ 1371.250n {vcm-0.1494141}
++ 1271.350n {vcm+0.1494141}
++ 1371.250n {vcm+0.1494141}
 + 1371.350n {vcm-0.1494141}
-+ 1471.250n {vcm-0.1494141}
-+ 1471.350n {vcm+0.1494141}
-+ 1571.250n {vcm+0.1494141}
-+ 1571.350n {vcm-0.1494141}
-+ 1671.250n {vcm-0.1494141}
-+ 1671.350n {vcm+0.1494141}
-+ 1771.250n {vcm+0.1494141}
-+ 1771.350n {vcm-0.1494141}
-+ 1871.250n {vcm-0.1494141}
-+ 1871.350n {vcm+0.1494141}
-+ 1971.250n {vcm+0.1494141}
-+ 1971.350n {vcm-0.1494141}
-+ 2071.250n {vcm-0.1494141}
-+ 2071.350n {vcm+0.1494141}
-+ 2171.250n {vcm+0.1494141}
-+ 2171.350n {vcm-0.1494141}
 + )
 vsrcn srcn 0 pwl(0 {vcm-0.0009766}
-+ 871.250n {vcm-0.0009766}
++ 71.250n {vcm-0.0009766}
++ 71.350n {vcm-0.1494141}
++ 171.250n {vcm-0.1494141}
++ 171.350n {vcm-0.1494141}
++ 271.250n {vcm-0.1494141}
++ 271.350n {vcm-0.1494141}
++ 371.250n {vcm-0.1494141}
++ 371.350n {vcm+0.1494141}
++ 471.250n {vcm+0.1494141}
++ 471.350n {vcm+0.1494141}
++ 571.250n {vcm+0.1494141}
++ 571.350n {vcm+0.1494141}
++ 671.250n {vcm+0.1494141}
++ 671.350n {vcm-0.1494141}
++ 771.250n {vcm-0.1494141}
++ 771.350n {vcm+0.1494141}
++ 871.250n {vcm+0.1494141}
 + 871.350n {vcm-0.1494141}
 + 971.250n {vcm-0.1494141}
-+ 971.350n {vcm-0.1494141}
-+ 1071.250n {vcm-0.1494141}
++ 971.350n {vcm+0.1494141}
++ 1071.250n {vcm+0.1494141}
 + 1071.350n {vcm-0.1494141}
 + 1171.250n {vcm-0.1494141}
 + 1171.350n {vcm+0.1494141}
 + 1271.250n {vcm+0.1494141}
-+ 1271.350n {vcm+0.1494141}
-+ 1371.250n {vcm+0.1494141}
++ 1271.350n {vcm-0.1494141}
++ 1371.250n {vcm-0.1494141}
 + 1371.350n {vcm+0.1494141}
-+ 1471.250n {vcm+0.1494141}
-+ 1471.350n {vcm-0.1494141}
-+ 1571.250n {vcm-0.1494141}
-+ 1571.350n {vcm+0.1494141}
-+ 1671.250n {vcm+0.1494141}
-+ 1671.350n {vcm-0.1494141}
-+ 1771.250n {vcm-0.1494141}
-+ 1771.350n {vcm+0.1494141}
-+ 1871.250n {vcm+0.1494141}
-+ 1871.350n {vcm-0.1494141}
-+ 1971.250n {vcm-0.1494141}
-+ 1971.350n {vcm+0.1494141}
-+ 2071.250n {vcm+0.1494141}
-+ 2071.350n {vcm-0.1494141}
-+ 2171.250n {vcm-0.1494141}
-+ 2171.350n {vcm+0.1494141}
 + )
 
 .save v(cko) v(srcp) v(srcn) v(pvdd)
 .save v(t1_1) v(t1_2) v(t1_3) v(t1_4) v(t1_5) v(t1_6) v(t2_1) v(t2_2) v(t2_3) v(t2_4) v(t2_5) v(t2_6) v(t3_1) v(t3_2) v(t3_3) v(t3_4) v(t3_5) v(t3_6) v(t3_7) v(t3_8) v(t3_9) v(t3_10) v(t3_11) v(t3_12) v(t3_13) v(t3_14) v(t3_15)
-.tran 1n 2379.4n 0 1n uic
+.tran 1n 1579.4n 0 1n uic
 .control
 run
 echo figures from the schematic of every block
@@ -74,7 +74,7 @@ let half = v(pvdd)[0] / 2
 let tick = 3.125n
 echo "edge time vin vdd t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 t3_1 t3_2 t3_3 t3_4 t3_5 t3_6 t3_7 t3_8 t3_9 t3_10 t3_11 t3_12 t3_13 t3_14 t3_15" > decisions.txt
 let k = 1
-while k <= 24
+while k <= 16
   meas tran tcko when v(cko)=$&half rise=$&k
   let tsample = tcko - 8.5 * tick
   let tread = tcko + 0.3n

@@ -68,10 +68,12 @@ run does not exist yet or does not pass, and the item is on the pending list
      - After a long power-down the SC CMFB sense capacitors sit about 0.45 V off and gap-only
        refresh needs 17 gaps: wake 1.7 us.
      - serious
-     - CMFB refreshed on every tick during the first conversions after enable.
+     - CMFB refreshed on every tick during the first 32 ticks after release (about 20 after
+       the bias has started), then in each gap.
      - Wake run of the static bench from power-down with the sense capacitors preset to the
        power-down value and to the opposite rail, at slow and fast.
-     - open: refresh built, wake run not yet
+     - open: refresh built; the wake run (``make static``) is built without the preset and
+       not run yet
    * - DR-7
      - CKO's phase was undefined; a capture while T1/T3 or T2 regenerate is off by 8 or 32
        LSB.

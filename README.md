@@ -85,11 +85,46 @@ while the OTA still drives their inputs.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic (no block is drawn yet) and name the run that made them:
+`signoff run signoff/blapipe.toml` is the CI run, `make NAME` runs the bench NAME of
+`long/longruns.toml` outside CI. Tables per corner are written to
+`build/signoff/blapipe/spec/table.md` by each run.
+
+| row | limit | result | corner | run | status |
+|---|---|---|---|---|---|
+| function_tt, code error over 16 levels | <= 1 LSB | FUNCTION_TT | tt | FUNCTION_RUN | FUNCTION_STATUS |
+| stability_dm, phase margin, both stage configurations, b = 7 and 0 | >= 60 deg | 86.4 deg (worst) | slow | `signoff run` | met (schematic) |
+| stability_cm | >= 45 deg | 78.2 deg (worst) | slow | `signoff run` | met (schematic) |
+| OTA DC gain (loop bench a0_db, target) | >= 50 dB slow, >= 46 dB fast | 52.4 / 50.6 / 48.2 dB | slow / tt / fast | `signoff run` | met (schematic) |
+| startup, bias to 95 % from EN step and supply ramp | <= 0.5 us | 0.034 us (worst) | slow | `signoff run` | met (schematic) |
+| pd_current, EN low, CLK running | <= 10 uA | 2.60 uA (2.58 analog, 0.02 clock) | fast | `signoff run` | met on the schematic without the retained logic, which is not built |
+| power, b = 7, near-Nyquist sine | <= 3.2 mW | POWER_FIG | tt | `make power` | POWER_STATUS |
+| residue, static, wake, agreement, sndr, logic and flow rows | | not measured | | | open (see Status) |
+
+Block figures from the block benches, schematic, at tt unless stated: OTA unity-gain frequency
+with the stage-1 load at b = 7 is 277 MHz (236 MHz at slow); comparator decision at 1 mV
+overdrive 0.50 ns (0.97 ns at slow, `benches/comparator.sp`); sampling-switch distortion
+at 4.88 MHz, -1 dBFS, -105 dB THD at tt and fast (`make bootsw`; a run at reltol = 1e-4 gave
+-95 dB, so the bench's tolerance limits it, and the slow corner stops with a simulator
+error).
 
 ## Status
 
-STATUS_TEXT
+The converter works on transistors at typical, but it does not yet meet the specification,
+and `signoff run` ends in SIGNOFF OPEN: every failing row is listed in `signoff/pending` with
+its figure and reason.
+
+- **Whole-converter run time.** A transient of the whole converter (about 2,000 PSP devices
+  at a 320 MHz clock) costs several minutes of CPU a conversion, so the convert and power
+  benches take about an hour a run and the eight convert runs of the function rows (three
+  corners and five mismatch samples) do not fit the CI time. They run as make targets
+  (`make convert`, `make power`, `make residue`, `make static`, `make alternate`) and their
+  rows stay open. `doc/runtimes.md` records the run times.
+- **Code error.** See the function_tt row above and `doc/failures.md` (flash compression by
+  kickback on the OTA output).
+- **Not built yet.** The model's search, SNDR and agreement; the start-up logic with its bench
+  and flow; the layout of `otacore`; the datasheet. The start-up calibration they implement is
+  described in `doc/calibration.md`.
 
 ## Use
 
@@ -99,7 +134,7 @@ judges every bench against the locked limits of the specification; only a run wh
 is `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failure is on the pending list).
 
 Run the converter at the typical corner on its default input (16 DC levels) and print its
-codes:
+codes (about an hour):
 
     make convert
 

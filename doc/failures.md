@@ -53,11 +53,29 @@ schematic simulations at the corner named.
 - **Run aborted 0.5 ns after EN fell on a CLK falling edge** ("timestep too small"). The bench
   moved that edge into CLK high; the cause is not explained yet.
 - **Library flops dominate the converter's run time.** 23 library flops of 34 devices each
-  made the clock generator 1,166 of the converter's 2,400 devices. They were replaced by the
-  project's static flop `dffr` (26 devices, clocked keepers). A first version with ratioed
-  keepers at L = 0.5 um never toggled at slow, -40 C, because long devices have the lower
-  threshold in this kit; a version that reset only the slave took the master's value when the
-  reset was released with CLK high.
+  made the clock generator 1,166 of the converter's 2,400 devices. A compact static flop of
+  26 devices came first: its version with ratioed keepers at L = 0.5 um never toggled at slow,
+  -40 C, because long devices have the lower threshold in this kit, and a version that reset
+  only the slave took the master's value when the reset was released with CLK high. The clock
+  generator was then redrawn around a ripple tick counter and two phase-state bits, with flops
+  of 16 to 20 devices and clocked keepers: 480 devices, and about half the CPU time of a
+  clock-generator-alone transient (245 s against 575 s for 260 ns at reltol = 1e-4, tt).
+- **Power-down current of 42 uA in the redrawn clock generator.** A selector took its
+  complement from a latch node that reset did not force, so both pass gates conducted. The
+  complement now comes from an inverter (0.03 uA at tt).
+- **CR never rose.** An internal net `cr` was the port `CR`, since SPICE names ignore case, and
+  shorted an inverter onto the output. The net was renamed.
+
+## Sampling switch bench
+
+- **Slow-corner abort.** The bootsw distortion bench stops at slow with "timestep too small"
+  on the supply node, about 2 ns after the bottom-plate short opens. Holding the DAC switches
+  still did not help. The cause is open (see the converter entries below, which show the same
+  symptom).
+- **Measure on an expression.** `meas ... find v(sp)-v(sn)` is refused; two measures are taken
+  instead.
+- **Six-digit echo.** `echo $&vec` prints six digits, too few for sampling instants; the record
+  is written with `wrdata` at 12 digits.
 
 ## Converter
 
@@ -68,3 +86,21 @@ schematic simulations at the corner named.
 - **Run time.** A whole-converter transient with `.tran 50p` capped the time step at 50 ps and
   took about 110 ms a time point. The benches now give the step (1 ns) and the maximum step
   (1 ns) and let the truncation error set the step near clock edges.
+- **Stage gains 9 % low during the warm-up refresh.** A 4-level converter run at tt with the
+  levels taken from conversion 2 on read 2 LSB off at codes 100 and 220. The saved waveforms
+  showed stage gains of about 3.84 instead of 4.2 and an OTA input error of 0.5 mV for a
+  68 mV output, an in-circuit gain of 43 dB against 50.6 dB in the loop bench. The clock
+  generator refreshed the CMFB on every tick for the first 8 conversions, and the refresh
+  capacitors switched at 160 MHz load each output like about 250 kOhm. The plan asks for
+  fast refresh over about 20 ticks after the bias has started; the window is now the first
+  32 ticks after release.
+- **Flash compression by kickback.** In the same run the differential OTA output moved about
+  30 mV toward zero within 0.3 ns of the flash clock rising (15 comparators deciding on one
+  node), and the flash read up to two steps toward mid-scale at large stage-2 residues. Open.
+- **"Timestep too small" on the supply node.** With the default tolerances, and more often with
+  relaxed ones (reltol = 2e-3, trtol = 20), ngspice stops a few ns to a few hundred ns after EN
+  rises, naming the supply node, in the whole converter and in the clock generator alone. A
+  1 mOhm supply, a 10 pF supply capacitor, removing the clock drivers' pass gates and raising
+  itl4 did not remove it; reltol = 1e-4, or a charge tolerance of 1e-16 C, did, at two to three
+  times the run time. The benches use chgtol = 1e-16 with reltol = 2e-3 and trtol = 20. The
+  cause is open.

@@ -1,0 +1,34 @@
+# Run times
+
+Bench run times at the typical corner, on an 8-core machine of this project, each ngspice run
+on one thread. Runs made while other simulations shared the machine are marked as loaded.
+The simulator options are those of `signoff/blapipe.toml` unless stated.
+
+| bench | where it runs | simulated | run time | note |
+|---|---|---|---|---|
+| loop (AC, four cases) | CI | | 15 s | |
+| startup | CI | 2 transients | 144 s | |
+| pd (fast) | CI | 2 x 250 ns | CONV_PD | loaded |
+| whole CI sign-off run (loop and startup at 3 corners, pd at fast) | CI | | 355 s | loaded |
+| convert, 4 levels (development deck) | outside CI | 0.86 us, 8 conversions | 57 min | loaded; clock generator before its redraw |
+| convert, 16 levels | `make convert` | 1.78 us, 17 conversions | CONV_TIME | CONV_NOTE |
+| power | `make power` | 0.75 us | POWER_TIME | loaded; clock generator before its redraw |
+| bootsw | `make bootsw` | 256 samples | 7 min | bootsw and mdac only |
+| comparator | outside the sign-off configurations | | 4 min 53 s | sub-ADCs, flash and ladder |
+| clkgen | outside the sign-off configurations | 1.25 us | 28 min | clock generator before its redraw |
+| clock generator alone, 260 ns, reltol = 1e-4 | development deck | 260 ns | 575 s before the redraw, 245 s after | 966 and 480 devices |
+
+## Where the time goes
+
+A whole-converter time point costs about 25 ms of device evaluation for about 2,200 PSP
+devices (the matrix factor and solve take under a tenth of that), and the 320 MHz clock gives
+about 15 time points and 70 Newton iterations a nanosecond. The clock generator sets most of
+the time points and was half of the devices before its redraw.
+
+## The CI total
+
+The plan budgets 180 core-minutes for CI on 8 cores. At about an hour a whole-converter run,
+the function rows alone (three corners and five mismatch samples) would take about 8
+core-hours, and the static bench (five runs at each of three corners) about 15 more. CI
+therefore runs only the loop, startup and pd benches (about 6 minutes), and the
+whole-converter benches are make targets until a run costs well under ten minutes.
