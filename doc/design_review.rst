@@ -29,7 +29,8 @@ run does not exist yet or does not pass, and the item is on the pending list
        starting state.
      - Converter run with the input alternating +-0.6 FS between conversions, every code
        within 1 LSB of its steady DC code (``make alternate``). Model SNDR with the term.
-     - open: circuit fix built; the alternating run and the model term are not run yet
+     - open: circuit fix built; the alternating run is built and not run yet; the model term
+       is not built
    * - DR-2
      - With Cs/Cf = 4 the flash step is 1.12 output LSB at the stop gains and the floor to 8
        bits re-quantises (44.9 to 48.7 dB noise-free).
@@ -63,7 +64,8 @@ run does not exist yet or does not pass, and the item is on the pending list
      - Comparators fed by the OTA latch half a tick before the end of the phase, while the
        OTA drives their node.
      - convert bench at slow; a run with the latch moved onto the steering edge.
-     - timing built in clkgen; slow run open
+     - open: timing built in clkgen; the flash's own kickback (about 30 mV at tt) now
+       compresses large stage-2 residues, see ``doc/failures.md``
    * - DR-6
      - After a long power-down the SC CMFB sense capacitors sit about 0.45 V off and gap-only
        refresh needs 17 gaps: wake 1.7 us.
@@ -94,7 +96,8 @@ run does not exist yet or does not pass, and the item is on the pending list
      - Static bench runs 4 parallel runs of 16 levels and the wake run; budget 180
        core-minutes.
      - Run time of each bench at typical, extrapolated to the CI total (``doc/runtimes.md``).
-     - see ``doc/runtimes.md``
+     - open: a whole-converter run takes about an hour, far over the budget; the
+       whole-converter benches run outside CI
    * - DR-10
      - I = I_full (2 + b) / 9 reaches the floor before the 5 % stop; ties steer D.
      - serious
@@ -130,13 +133,14 @@ run does not exist yet or does not pass, and the item is on the pending list
      - serious
      - Simulate bootsw with its real load near 5 MHz at each corner and carry its
        amplitude- and slope-dependent error into the model.
-     - bootsw distortion bench at every corner; model sndr_db with the term.
-     - open: not built
+     - bootsw distortion bench at every corner (``make bootsw``); model sndr_db with the term.
+     - open: bench built and run at tt and fast (-105 dB THD, limited by the simulator
+       tolerance); slow stops with a simulator error; model term not built
    * - DR-15
      - The wake row can pass with the OTA still off at mid-scale, where both residues are
        small.
      - serious
      - Wake is run at code 140 (r1 about 0.41 VR, r2 about -0.38 VR) from the operating
        point with EN low.
-     - Wake run of the static bench at code 140.
-     - open: static bench not built
+     - Wake run of the static bench at code 140 (``make static``).
+     - open: wake run built at code 140 from power-down, not run yet

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.records import read_table
+
 COLUMNS = ["sample", "instant", "vin", "held"]
 HARMONICS = range(2, 10)
 MIN_SAMPLES = 32
@@ -15,20 +17,7 @@ FLOOR = 1e-30
 
 def read(path):
     """Sample times, ideal input and held top-plate voltage, with every column checked."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != COLUMNS:
-        raise ValueError(f"{path}: header is not {' '.join(COLUMNS)}")
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable number ({error})") from None
-    if rows.ndim != 2 or rows.shape[0] < MIN_SAMPLES or rows.shape[1] != len(COLUMNS):
-        raise ValueError(f"{path}: expected at least {MIN_SAMPLES} rows of {len(COLUMNS)} numbers")
-    if not np.all(np.isfinite(rows)):
-        raise ValueError(f"{path}: a value is not finite")
+    rows = read_table(path, COLUMNS, MIN_SAMPLES)
 
     # A failed measure repeats the previous time, so uneven spacing voids the record.
     steps = np.diff(rows[:, 1])

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from model.recombine import VR, code, flash_digit, stage_digit
+from model.records import read_table
 
 COLUMNS = (["edge", "time", "vin", "vdd"] + [f"t1_{i}" for i in range(1, 7)]
            + [f"t2_{i}" for i in range(1, 7)] + [f"t3_{i}" for i in range(1, 16)])
@@ -22,21 +23,7 @@ MARGINAL = 0.2
 
 def read(path):
     """Rows of the decision file as a float array, with every column checked."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != COLUMNS:
-        raise ValueError(f"{path}: header is not {' '.join(COLUMNS)}")
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable number ({error})") from None
-    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(COLUMNS):
-        raise ValueError(f"{path}: expected at least 2 rows of {len(COLUMNS)} numbers")
-    if not np.all(np.isfinite(rows)):
-        raise ValueError(f"{path}: a value is not finite")
-    return rows
+    return read_table(path, COLUMNS, 2)
 
 
 def sample_codes(rows):

@@ -97,7 +97,7 @@ Figures come from the schematic (no block is drawn yet) and name the run that ma
 | stability_cm | >= 45 deg | 78.2 deg (worst) | slow | `signoff run` | met (schematic) |
 | OTA DC gain (loop bench a0_db, target) | >= 50 dB slow, >= 46 dB fast | 52.4 / 50.6 / 48.2 dB | slow / tt / fast | `signoff run` | met (schematic) |
 | startup, bias to 95 % from EN step and supply ramp | <= 0.5 us | 0.034 us (worst) | slow | `signoff run` | met (schematic) |
-| pd_current, EN low, CLK running | <= 10 uA | 2.60 uA (2.58 analog, 0.02 clock) | fast | `signoff run` | met on the schematic without the retained logic, which is not built |
+| pd_current, EN low, CLK running | <= 10 uA | 2.35 uA (2.34 analog, 0.005 clock) | fast | `signoff run` | met on the schematic without the retained logic, which is not built |
 | power, b = 7, near-Nyquist sine | <= 3.2 mW | POWER_FIG | tt | `make power` | POWER_STATUS |
 | residue, static, wake, agreement, sndr, logic and flow rows | | not measured | | | open (see Status) |
 

@@ -8,8 +8,8 @@ The simulator options are those of `signoff/blapipe.toml` unless stated.
 |---|---|---|---|---|
 | loop (AC, four cases) | CI | | 15 s | |
 | startup | CI | 2 transients | 144 s | |
-| pd (fast) | CI | 2 x 250 ns | CONV_PD | loaded |
-| whole CI sign-off run (loop and startup at 3 corners, pd at fast) | CI | | 355 s | loaded |
+| pd (fast) | CI | 2 x 250 ns | within the CI run | |
+| whole CI sign-off run (loop and startup at 3 corners, pd at fast) | CI | | 6 min | loaded; the whole of .ci/run took about 7 min |
 | convert, 4 levels (development deck) | outside CI | 0.86 us, 8 conversions | 57 min | loaded; clock generator before its redraw |
 | convert, 16 levels | `make convert` | 1.78 us, 17 conversions | CONV_TIME | CONV_NOTE |
 | power | `make power` | 0.75 us | POWER_TIME | loaded; clock generator before its redraw |
