@@ -10,9 +10,10 @@ through power-down. The macro wakes from power-down and converts within 1.5 us.
 
 Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, cap_cmim and rppd,
 sized from gm/ID tables swept at three corners (`make tables`). This release is the first
-complete circuit: every block is a first cut, and the converter works at the typical corner
-with the bias and duty codes applied as pins. The start-up search, its logic and the layout of
-the OTA core are not built yet (see Status).
+complete circuit: every block is a first cut, and the whole converter converts at the typical
+corner with the bias and duty codes applied as pins, but it does not yet hold 1 LSB (see
+Results). The start-up search, its logic and the layout of the OTA core are not built yet
+(see Status).
 
 ## Block diagram
 
@@ -46,6 +47,11 @@ the OTA core are not built yet (see Status).
 | sign-off configuration | `signoff/blapipe.toml`, the locked limits `signoff/blapipe.limits.toml`, open items `signoff/pending` |
 | design review and failures | `doc/design_review.rst`, `doc/failures.md` |
 | start-up calibration (to be built) | `doc/calibration.md` |
+
+The device tables drive every size in `cells/`; each sized device cites its table point in
+a comment. The gm/ID curves at the three corners (`tables/plot.py`):
+
+![gm/ID against current density](doc/gmid.png)
 
 ## Signals
 
@@ -92,13 +98,13 @@ Figures come from the schematic (no block is drawn yet) and name the run that ma
 
 | row | limit | result | corner | run | status |
 |---|---|---|---|---|---|
-| function_tt, code error over 16 levels | <= 1 LSB | FUNCTION_TT | tt | FUNCTION_RUN | FUNCTION_STATUS |
+| function_tt, code error over 16 levels | <= 1 LSB | 2 LSB at 4 levels (codes 40, 100, 160, 220 read 40, 98, 160, 222) | tt | 4-level development run of the convert deck, taken during the warm-up refresh, with the clock generator before its redraw | not met |
 | stability_dm, phase margin, both stage configurations, b = 7 and 0 | >= 60 deg | 86.4 deg (worst) | slow | `signoff run` | met (schematic) |
 | stability_cm | >= 45 deg | 78.2 deg (worst) | slow | `signoff run` | met (schematic) |
 | OTA DC gain (loop bench a0_db, target) | >= 50 dB slow, >= 46 dB fast | 52.4 / 50.6 / 48.2 dB | slow / tt / fast | `signoff run` | met (schematic) |
 | startup, bias to 95 % from EN step and supply ramp | <= 0.5 us | 0.034 us (worst) | slow | `signoff run` | met (schematic) |
 | pd_current, EN low, CLK running | <= 10 uA | 2.35 uA (2.34 analog, 0.005 clock) | fast | `signoff run` | met on the schematic without the retained logic, which is not built |
-| power, b = 7, near-Nyquist sine | <= 3.2 mW | POWER_FIG | tt | `make power` | POWER_STATUS |
+| power, b = 7, near-Nyquist sine, conversions 3 to 6 | <= 3.2 mW | 0.52 mW (0.49 supply, 0.03 references) | tt | `make power`, with the clock generator before its redraw | met on the schematic outside CI |
 | residue, static, wake, agreement, sndr, logic and flow rows | | not measured | | | open (see Status) |
 
 Block figures from the block benches, schematic, at tt unless stated: OTA unity-gain frequency

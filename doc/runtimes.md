@@ -11,8 +11,8 @@ The simulator options are those of `signoff/blapipe.toml` unless stated.
 | pd (fast) | CI | 2 x 250 ns | within the CI run | |
 | whole CI sign-off run (loop and startup at 3 corners, pd at fast) | CI | | 6 min | loaded; the whole of .ci/run took about 7 min |
 | convert, 4 levels (development deck) | outside CI | 0.86 us, 8 conversions | 57 min | loaded; clock generator before its redraw |
-| convert, 16 levels | `make convert` | 1.78 us, 17 conversions | CONV_TIME | CONV_NOTE |
-| power | `make power` | 0.75 us | POWER_TIME | loaded; clock generator before its redraw |
+| convert, 16 levels | `make convert` | 1.78 us, 17 conversions | over 75 min (not finished in this session) | loaded; clock generator before its redraw |
+| power | `make power` | 0.75 us | 40 min | loaded; clock generator before its redraw |
 | bootsw | `make bootsw` | 256 samples | 7 min | bootsw and mdac only |
 | comparator | outside the sign-off configurations | | 4 min 53 s | sub-ADCs, flash and ladder |
 | clkgen | outside the sign-off configurations | 1.25 us | 28 min | clock generator before its redraw |
