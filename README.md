@@ -98,7 +98,7 @@ Figures come from the schematic (no block is drawn yet) and name the run that ma
 
 | row | limit | result | corner | run | status |
 |---|---|---|---|---|---|
-| function_tt, code error over 16 levels | <= 1 LSB | 2 LSB at 4 levels (codes 40, 100, 160, 220 read 40, 98, 160, 222) | tt | 4-level development run of the convert deck, taken during the warm-up refresh, with the clock generator before its redraw | not met |
+| function_tt, code error over 16 levels | <= 1 LSB | 2 LSB at 4 levels (codes 40, 100, 160, 220 read 40, 98, 160, 222) | tt | 4-level run of the convert deck (levels from conversion 0, reltol = 1e-4), 33 min | not met |
 | stability_dm, phase margin, both stage configurations, b = 7 and 0 | >= 60 deg | 86.4 deg (worst) | slow | `signoff run` | met (schematic) |
 | stability_cm | >= 45 deg | 78.2 deg (worst) | slow | `signoff run` | met (schematic) |
 | OTA DC gain (loop bench a0_db, target) | >= 50 dB slow, >= 46 dB fast | 52.4 / 50.6 / 48.2 dB | slow / tt / fast | `signoff run` | met (schematic) |
@@ -126,8 +126,8 @@ its figure and reason.
   corners and five mismatch samples) do not fit the CI time. They run as make targets
   (`make convert`, `make power`, `make residue`, `make static`, `make alternate`) and their
   rows stay open. `doc/runtimes.md` records the run times.
-- **Code error.** See the function_tt row above and `doc/failures.md` (flash compression by
-  kickback on the OTA output).
+- **Code error.** See the function_tt row above and `doc/failures.md`: both stage gains read
+  about 9 % low in the converter, and the flash's kickback compresses large stage-2 residues.
 - **Not built yet.** The model's search, SNDR and agreement; the start-up logic with its bench
   and flow; the layout of `otacore`; the datasheet. The start-up calibration they implement is
   described in `doc/calibration.md`.

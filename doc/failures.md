@@ -86,14 +86,15 @@ schematic simulations at the corner named.
 - **Run time.** A whole-converter transient with `.tran 50p` capped the time step at 50 ps and
   took about 110 ms a time point. The benches now give the step (1 ns) and the maximum step
   (1 ns) and let the truncation error set the step near clock edges.
-- **Stage gains 9 % low during the warm-up refresh.** A 4-level converter run at tt with the
-  levels taken from conversion 2 on read 2 LSB off at codes 100 and 220. The saved waveforms
-  showed stage gains of about 3.84 instead of 4.2 and an OTA input error of 0.5 mV for a
-  68 mV output, an in-circuit gain of 43 dB against 50.6 dB in the loop bench. The clock
-  generator refreshed the CMFB on every tick for the first 8 conversions, and the refresh
-  capacitors switched at 160 MHz load each output like about 250 kOhm. The plan asks for
-  fast refresh over about 20 ticks after the bias has started; the window is now the first
-  32 ticks after release.
+- **Stage gains about 9 % low.** A 4-level converter run at tt (levels at codes 40, 100, 160
+  and 220) read 40, 98, 160 and 222. The saved waveforms showed stage gains of about 3.84
+  instead of 4.2 and an OTA input error of 0.5 mV for a 68 mV output, an in-circuit gain of
+  43 dB against 50.6 dB in the loop bench. The clock generator then refreshed the CMFB on
+  every tick for the first 8 conversions, and refresh capacitors switched at 160 MHz load each
+  output like about 250 kOhm, so the window was cut to the 32 ticks after release (the plan
+  asks for about 20 ticks after the bias has started). A rerun with that change, the redrawn
+  clock generator and reltol = 1e-4 read the same four codes, so the refresh was not the
+  cause. Open.
 - **Flash compression by kickback.** In the same run the differential OTA output moved about
   30 mV toward zero within 0.3 ns of the flash clock rising (15 comparators deciding on one
   node), and the flash read up to two steps toward mid-scale at large stage-2 residues. Open.
@@ -102,5 +103,7 @@ schematic simulations at the corner named.
   rises, naming the supply node, in the whole converter and in the clock generator alone. A
   1 mOhm supply, a 10 pF supply capacitor, removing the clock drivers' pass gates and raising
   itl4 did not remove it; reltol = 1e-4, or a charge tolerance of 1e-16 C, did, at two to three
-  times the run time. The benches use chgtol = 1e-16 with reltol = 2e-3 and trtol = 20. The
-  cause is open.
+  times the run time. A converter run with the redrawn clock generator still stopped at
+  346 ns with chgtol = 1e-16, reltol = 2e-3 and trtol = 20, so the benches now use the kit's
+  remedy, method = gear with reltol = 1e-4, which ran a 6-conversion converter deck through.
+  The cause is open.

@@ -2,7 +2,9 @@
 
 Bench run times at the typical corner, on an 8-core machine of this project, each ngspice run
 on one thread. Runs made while other simulations shared the machine are marked as loaded.
-The simulator options are those of `signoff/blapipe.toml` unless stated.
+The simulator options are those of `signoff/blapipe.toml` (method = gear, reltol = 1e-4)
+where the note says reltol = 1e-4; the other runs used reltol = 2e-3, trtol = 20 and
+chgtol = 1e-16, which proved less robust (`doc/failures.md`).
 
 | bench | where it runs | simulated | run time | note |
 |---|---|---|---|---|
@@ -11,7 +13,8 @@ The simulator options are those of `signoff/blapipe.toml` unless stated.
 | pd (fast) | CI | 2 x 250 ns | within the CI run | |
 | whole CI sign-off run (loop and startup at 3 corners, pd at fast) | CI | | 6 min | loaded; the whole of .ci/run took about 7 min |
 | convert, 4 levels (development deck) | outside CI | 0.86 us, 8 conversions | 57 min | loaded; clock generator before its redraw |
-| convert, 16 levels | `make convert` | 1.78 us, 17 conversions | over 75 min (not finished in this session) | loaded; clock generator before its redraw |
+| convert, 4 levels, reltol = 1e-4 | outside CI | 0.58 us, 6 conversions | 33 min | loaded; 91,000 iterations, 18,000 time points |
+| convert, 16 levels | `make convert` | 1.78 us, 17 conversions | over 80 min, stopped unfinished | loaded; clock generator before its redraw |
 | power | `make power` | 0.75 us | 40 min | loaded; clock generator before its redraw |
 | bootsw | `make bootsw` | 256 samples | 7 min | bootsw and mdac only |
 | comparator | outside the sign-off configurations | | 4 min 53 s | sub-ADCs, flash and ladder |
