@@ -103,7 +103,7 @@ Figures come from the schematic (no block is drawn yet) and name the run that ma
 | stability_cm | >= 45 deg | 78.2 deg (worst) | slow | `signoff run` | met (schematic) |
 | OTA DC gain (loop bench a0_db, target) | >= 50 dB slow, >= 46 dB fast | 52.4 / 50.6 / 48.2 dB | slow / tt / fast | `signoff run` | met (schematic) |
 | startup, bias to 95 % from EN step and supply ramp | <= 0.5 us | 0.034 us (worst) | slow | `signoff run` | met (schematic) |
-| pd_current, EN low, CLK running | <= 10 uA | 2.35 uA (2.34 analog, 0.005 clock) | fast | `signoff run` | met on the schematic without the retained logic, which is not built |
+| pd_current, EN low, CLK running | <= 10 uA | 2.32 uA, of which about 0.005 uA for the clock | fast | `signoff run` | met on the schematic without the retained logic, which is not built |
 | power, b = 7, near-Nyquist sine, conversions 3 to 6 | <= 3.2 mW | 0.52 mW (0.49 supply, 0.03 references) | tt | `make power`, with the clock generator before its redraw | met on the schematic outside CI |
 | residue, static, wake, agreement, sndr, logic and flow rows | | not measured | | | open (see Status) |
 
@@ -140,7 +140,7 @@ judges every bench against the locked limits of the specification; only a run wh
 is `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failure is on the pending list).
 
 Run the converter at the typical corner on its default input (16 DC levels) and print its
-codes (about an hour):
+codes (well over an hour):
 
     make convert
 

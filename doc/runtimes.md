@@ -23,9 +23,10 @@ chgtol = 1e-16, which proved less robust (`doc/failures.md`).
 
 ## Where the time goes
 
-A whole-converter time point costs about 25 ms of device evaluation for about 2,200 PSP
+A whole-converter Newton iteration costs about 25 ms of device evaluation for about 2,200 PSP
 devices (the matrix factor and solve take under a tenth of that), and the 320 MHz clock gives
-about 15 time points and 70 Newton iterations a nanosecond. The clock generator sets most of
+about 15 time points and 70 iterations a nanosecond at reltol = 2e-3, and 31 time points and
+160 iterations a nanosecond at reltol = 1e-4. The clock generator sets most of
 the time points and was half of the devices before its redraw.
 
 ## The CI total
