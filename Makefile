@@ -3,6 +3,7 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/blapipe.toml
+LONG := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml
 
 .PHONY: setup tables test pytest signoff convert power alternate static residue bootsw clean
 
@@ -26,22 +27,22 @@ signoff: setup
 test: pytest signoff
 
 convert: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml convert --corner tt --samples 0
+	$(LONG) convert --corner tt --samples 0
 
 power: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml power --corner tt --samples 0
+	$(LONG) power --corner tt --samples 0
 
 alternate: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml alternate --corner tt --samples 0
+	$(LONG) alternate --corner tt --samples 0
 
 static: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml static --samples 0
+	$(LONG) static --samples 0
 
 residue: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml residue --corner slow --samples 0
+	$(LONG) residue --corner slow --samples 0
 
 bootsw: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml bootsw --samples 0
+	$(LONG) bootsw --samples 0
 
 clean:
 	rm -rf build

@@ -28,12 +28,23 @@ def schedule(levels, warm=WARM):
     return steps
 
 
-def pwl(name, node, steps, sign):
+def in_ns(time, edge):
+    """A step time in seconds, and its end 100 ps later, as a PWL time."""
+    return f"{time * 1e9 + 0.1 * edge:.3f}n"
+
+
+def in_ticks(tick, edge):
+    """A step time in clock ticks after EN, and its end 100 ps later, following the param tick."""
+    return f"{{{ENABLE * 1e9:g}n+{tick}*tick{'+100p' if edge else ''}}}"
+
+
+def pwl(name, node, steps, sign, stamp=in_ns):
+    """One side of the differential input: sign * level / 2 about vcm, with 100 ps steps."""
     lines = [f"v{name} {node} 0 pwl(0 {{vcm{sign * steps[0][1] / 2:+.7f}}}"]
     previous = steps[0][1]
     for time, level in steps[1:]:
-        lines.append(f"+ {time * 1e9:.3f}n {{vcm{sign * previous / 2:+.7f}}}")
-        lines.append(f"+ {time * 1e9 + 0.1:.3f}n {{vcm{sign * level / 2:+.7f}}}")
+        lines.append(f"+ {stamp(time, 0)} {{vcm{sign * previous / 2:+.7f}}}")
+        lines.append(f"+ {stamp(time, 1)} {{vcm{sign * level / 2:+.7f}}}")
         previous = level
     lines.append("+ )")
     return lines
@@ -85,15 +96,9 @@ def residue_deck():
     lines = ["blapipe residue: stage-1 residue at the end of phi1 against a 4x slower clock, b = 7, D = 0",
              "* written by python3 -m model.decks residue; edit the generator, not this file",
              ".include benches/pins.inc", "", "* input steps at tick 7 of each conversion, in ticks so that they follow the clock"]
-    for name, node, sign in (("srcp", "srcp", 1), ("srcn", "srcn", -1)):
-        previous = differential(WARM_LEVEL)
-        points = [f"v{name} {node} 0 pwl(0 {{vcm{sign * previous / 2:+.7f}}}"]
-        for index, code in enumerate(RESIDUE_LEVELS):
-            tick = 3 + (RESIDUE_WARM + index) * 32 + CHANGE_TICK
-            points.append(f"+ {{{ENABLE * 1e9:g}n+{tick}*tick}} {{vcm{sign * previous / 2:+.7f}}}")
-            points.append(f"+ {{{ENABLE * 1e9:g}n+{tick}*tick+100p}} {{vcm{sign * differential(code) / 2:+.7f}}}")
-            previous = differential(code)
-        lines += points + ["+ )"]
+    steps = [(0, differential(WARM_LEVEL))]
+    steps += [(3 + (RESIDUE_WARM + index) * 32 + CHANGE_TICK, differential(code)) for index, code in enumerate(RESIDUE_LEVELS)]
+    lines += pwl("srcp", "srcp", steps, 1, in_ticks) + pwl("srcn", "srcn", steps, -1, in_ticks)
     falls = RESIDUE_WARM + len(RESIDUE_LEVELS) + 1
     stop = FIRST_TICK + falls * PERIOD + 5e-9
     lines += ["", ".save v(xdut.p1) v(xdut.outp) v(xdut.outn) v(pvdd)", f".tran 1n {stop * 1e9:.1f}n 0 1n uic",
