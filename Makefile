@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/blapipe.toml
 LONG := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml
 
-.PHONY: setup tables test pytest signoff convert power alternate static residue bootsw clean
+.PHONY: setup tables test pytest signoff quick convert power alternate static residue bootsw clean
 
 setup: $(VENV)/ready
 
@@ -25,6 +25,9 @@ signoff: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
 test: pytest signoff
+
+quick: setup
+	$(LONG) quick --corner tt --samples 0
 
 convert: setup
 	$(LONG) convert --corner tt --samples 0

@@ -1,5 +1,5 @@
 blapipe memory run: input alternating +-0.6 FS, b = 7, D = 0
-* written by python3 -m model.alternate deck; edit the generator, not this file
+* written by python3 -m benches.alternate deck; edit the generator, not this file
 .include benches/pins.inc
 
 * differential input, one level a conversion from conversion 0 on

@@ -1,6 +1,6 @@
 import pytest
 
-from model import alternate, decks
+from benches import alternate, decks
 
 HIGH, LOW = decks.differential(alternate.HIGH), decks.differential(alternate.LOW)
 

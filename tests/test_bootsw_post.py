@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import bootsw_post
+from benches import bootsw_post
 
 COUNT = 32
 CYCLES = 13

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import convert_post
+from benches import convert_post
 from model.pipeline import convert
 
 VDD = 1.2
@@ -82,14 +82,35 @@ def test_missing_level_fails(tmp_path):
         convert_post.codes(convert_post.read(tmp_path / "d.txt"))
 
 
+def test_over_range_known_answer(tmp_path):
+    # At gain 4.2 every digit saturates before full scale, so the ends read 2 and 253.
+    write(tmp_path / "d.txt", list(convert_post.LEVELS) + [0.55, -0.55])
+    assert convert_post.over_range(convert_post.read(tmp_path / "d.txt")) == (2, 253)
+
+
+def test_over_range_missing_fails(tmp_path):
+    write(tmp_path / "d.txt", list(convert_post.LEVELS) + [0.55])
+    with pytest.raises(ValueError):
+        convert_post.over_range(convert_post.read(tmp_path / "d.txt"))
+
+
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "decisions.txt", list(convert_post.LEVELS))
+    write(tmp_path / "decisions.txt", list(convert_post.LEVELS) + [-0.55, 0.55])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert convert_post.main(["convert_post"]) == 0
     out = capsys.readouterr().out
     assert "err_lsb = 0" in out and "inl_lsb = 0" in out
+    assert "overrange_low_code = 2" in out and "overrange_high_code = 253" in out
 
 
 def test_main_fails_without_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert convert_post.main(["convert_post"]) == 1
+
+
+def test_main_short_run_levels(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "decisions.txt", [((level + 0.5) / 128 - 1) * 0.5 for level in convert_post.QUICK_LEVELS])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert convert_post.main(["convert_post", "--quick"]) == 0
+    out = capsys.readouterr().out
+    assert "level 160: code 160" in out and "err_lsb = 0" in out and "overrange" not in out

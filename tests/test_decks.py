@@ -1,6 +1,6 @@
 import pytest
 
-from model import decks
+from benches import decks
 
 
 def test_code_centre_levels():
@@ -24,6 +24,6 @@ def test_pwl_sides_are_opposite():
 
 def test_convert_deck_reads_every_level():
     text = decks.convert_deck()
-    assert f"while k <= {decks.edges(decks.CONVERT_LEVELS)}" in text
+    assert f"while k <= {len(decks.CONVERT_LEVELS) + 4}" in text
     assert text.count("meas tran b find") == 27
     assert text.startswith("blapipe convert")

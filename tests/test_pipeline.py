@@ -1,9 +1,11 @@
 import numpy as np
+import pytest
 
 from model.pipeline import convert, missing_codes, sine_record, sndr_db, words
 from model.recombine import ideal_code
 
 STOP_GAINS = (3.72, 3.85, 4.0, 4.2, 4.24)
+SEARCH_GAINS = (3.9, 4.0, 4.2)
 
 
 def test_digits_of_known_inputs():
@@ -49,3 +51,28 @@ def test_stop_gains_word_and_code():
             if gain1 * gain2 >= 16:
                 assert set(missing) <= {1, 254}
     assert worst >= 47.5
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at G1 = 4.2 every digit saturates before full scale, "
+                   "so an over-range input reads 253 or 2")
+def test_over_range_reads_end_codes():
+    beyond = np.array([-0.6, -0.52, 0.52, 0.6])
+    for gain1 in SEARCH_GAINS:
+        for gain2 in SEARCH_GAINS:
+            assert list(words(beyond, gain1, gain2) >> 2) == [0, 0, 255, 255], (gain1, gain2)
+
+
+def test_over_range_at_low_stage_one_gain():
+    beyond = np.array([-0.6, -0.52, 0.52, 0.6])
+    assert list(words(beyond, 3.9, 4.2) >> 2) == [0, 0, 255, 255]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the flash saturates before full scale at G1 = 4.2, and "
+                   "G1 G2 below 16 skips mid-range codes; the 4-bit backend cannot cover both")
+def test_every_code_over_search_gains():
+    for gain1 in SEARCH_GAINS:
+        for gain2 in SEARCH_GAINS:
+            ramp = np.linspace(-0.6, 0.6, 60001)
+            codes = set(int(value) >> 2 for value in words(ramp, gain1, gain2))
+            print(f"G1 {gain1:.2f} G2 {gain2:.2f}: missing codes {sorted(set(range(256)) - codes)}")
+            assert codes == set(range(256))

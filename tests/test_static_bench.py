@@ -1,6 +1,6 @@
 import pytest
 
-from model import static_bench
+from benches import static_bench
 
 
 def test_wake_known_answer():

@@ -2,7 +2,8 @@
 import sys
 from pathlib import Path
 
-from model.convert_post import COLUMNS
+from benches import convert_post
+from benches.convert_post import COLUMNS
 from model.recombine import VR
 
 TICK = 3.125e-9
@@ -20,11 +21,15 @@ def differential(code):
     return ((code + 0.5) / 128 - 1) * VR
 
 
-def schedule(levels, warm=WARM):
-    """Times and differential levels of the input steps: one level a conversion after the warm-up."""
+def schedule(levels, warm=WARM, beyond=()):
+    """Times and differential levels of the input steps: one level a conversion after the warm-up.
+
+    The levels are codes, converted at their centres; the inputs beyond them are in volts.
+    """
+    volts = [differential(code) for code in levels] + list(beyond)
     steps = [(0.0, differential(WARM_LEVEL))]
-    for index, code in enumerate(levels):
-        steps.append((FIRST_TICK + (warm + index) * PERIOD + CHANGE_TICK * TICK, differential(code)))
+    for index, level in enumerate(volts):
+        steps.append((FIRST_TICK + (warm + index) * PERIOD + CHANGE_TICK * TICK, level))
     return steps
 
 
@@ -50,9 +55,9 @@ def pwl(name, node, steps, sign, stamp=in_ns):
     return lines
 
 
-def edges(levels, warm=WARM):
+def edges(levels, warm=WARM, beyond=()):
     """CKO edges to read: the last level's flash digit arrives two edges after it is applied."""
-    return warm + len(levels) + 2
+    return warm + len(levels) + len(beyond) + 2
 
 
 def capture(count, stop, decisions="decisions.txt"):
@@ -77,10 +82,10 @@ def stop_time(count):
     return FIRST_TICK + (count - 1) * PERIOD + 8 * TICK + 5e-9
 
 
-def body(levels, warm=WARM):
+def body(levels, warm=WARM, beyond=()):
     """Sources, analysis and capture of a converter run at DC levels (pins from benches/pins.inc)."""
-    steps = schedule(levels, warm)
-    count = edges(levels, warm)
+    steps = schedule(levels, warm, beyond)
+    count = edges(levels, warm, beyond)
     lines = [f"* differential input, one level a conversion from conversion {warm} on"]
     lines += pwl("srcp", "srcp", steps, 1) + pwl("srcn", "srcn", steps, -1) + [""]
     return lines + capture(count, stop_time(count))
@@ -91,46 +96,66 @@ RESIDUE_WARM = 2
 SLOWER = 4
 
 
+def residue_reads(clock):
+    """Control lines that append, for each level, the residue just before P1E falls and at P1's fall."""
+    lines = [f"let tick = {TICK * clock * 1e9:g}n", "let half = v(pvdd)[0] / 2", "let k = 0",
+             f"while k < {len(RESIDUE_LEVELS)}", f"  let fall = k + {RESIDUE_WARM + 2}",
+             "  meas tran tearly when v(xdut.p1e)=$&half fall=$&fall",
+             "  meas tran tlate when v(xdut.p1)=$&half fall=$&fall",
+             "  let tread = tearly - 0.1n", "  let tsample = tlate - 16 * tick",
+             "  meas tran earlyp find v(xdut.outp) at=$&tread", "  meas tran earlyn find v(xdut.outn) at=$&tread",
+             "  meas tran latep find v(xdut.outp) at=$&tlate", "  meas tran laten find v(xdut.outn) at=$&tlate",
+             "  let early = earlyp - earlyn", "  let late = latep - laten",
+             "  meas tran vinp find v(srcp) at=$&tsample", "  meas tran vinn find v(srcn) at=$&tsample",
+             "  let vin = vinp - vinn", f"  set row = \"{clock} $&vin\""]
+    for index in range(1, 7):
+        lines += [f"  meas tran b find v(t1_{index}) at=$&tread", "  set row = \"$row $&b\""]
+    lines += ["  set row = \"$row $&early $&late\"", "  echo $row >> residue.txt", "  let k = k + 1", "end"]
+    return lines
+
+
 def residue_deck():
     """Stage-1 residue at the end of phi1, at the bench clock and at a four times slower one."""
     lines = ["blapipe residue: stage-1 residue at the end of phi1 against a 4x slower clock, b = 7, D = 0",
-             "* written by python3 -m model.decks residue; edit the generator, not this file",
+             "* written by python3 -m benches.decks residue; edit the generator, not this file",
              ".include benches/pins.inc", "", "* input steps at tick 7 of each conversion, in ticks so that they follow the clock"]
     steps = [(0, differential(WARM_LEVEL))]
     steps += [(3 + (RESIDUE_WARM + index) * 32 + CHANGE_TICK, differential(code)) for index, code in enumerate(RESIDUE_LEVELS)]
     lines += pwl("srcp", "srcp", steps, 1, in_ticks) + pwl("srcn", "srcn", steps, -1, in_ticks)
     falls = RESIDUE_WARM + len(RESIDUE_LEVELS) + 1
     stop = FIRST_TICK + falls * PERIOD + 5e-9
-    lines += ["", ".save v(xdut.p1) v(xdut.outp) v(xdut.outn) v(pvdd)", f".tran 1n {stop * 1e9:.1f}n 0 1n uic",
-              ".control", "run", "echo figures from the schematic of every block", "let half = v(pvdd)[0] / 2",
-              f"let fast = vector({len(RESIDUE_LEVELS)})", "let k = 0", f"while k < {len(RESIDUE_LEVELS)}",
-              f"  let fall = k + {RESIDUE_WARM + 2}", "  meas tran tend when v(xdut.p1)=$&half fall=$&fall",
-              "  let tread = tend - 0.15n", "  meas tran r find v(xdut.outp)-v(xdut.outn) at=$&tread",
-              "  let fast[k] = r", "  let k = k + 1", "end",
-              f"alterparam tick={3.125 * SLOWER:g}n", "reset",
-              f"tran 1n {stop * SLOWER * 1e9:.1f}n 0 1n uic", "let half = v(pvdd)[0] / 2",
-              "let err = 0", "let k = 0", f"while k < {len(RESIDUE_LEVELS)}",
-              f"  let fall = k + {RESIDUE_WARM + 2}", "  meas tran tend when v(xdut.p1)=$&half fall=$&fall",
-              "  let tread = tend - 0.15n", "  meas tran r find v(xdut.outp)-v(xdut.outn) at=$&tread",
-              "  let d = abs(r - tran1.fast[k])", "  if d > err", "    let err = d", "  end",
-              "  let k = k + 1", "end",
-              "let err_pct = err * 100", "print err_pct", ".endc", ".end"]
+    bits = " ".join(f"v(t1_{index})" for index in range(1, 7))
+    header = " ".join(["clock", "vin"] + [f"t1_{index}" for index in range(1, 7)] + ["early", "late"])
+    lines += ["", f".save v(xdut.p1) v(xdut.p1e) v(xdut.outp) v(xdut.outn) v(srcp) v(srcn) v(pvdd) {bits}",
+              f".tran 1n {stop * 1e9:.1f}n 0 1n uic", ".control", "run", "echo figures from the schematic of every block",
+              f"echo \"{header}\" > residue.txt"]
+    lines += residue_reads(1)
+    lines += [f"alterparam tick={3.125 * SLOWER:g}n", "reset", f"tran 1n {stop * SLOWER * 1e9:.1f}n 0 1n uic"]
+    lines += residue_reads(SLOWER) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def convert_deck():
-    lines = ["blapipe convert: 16 DC levels at code centres, b = 7, D = 0, design gains",
-             "* written by python3 -m model.decks; edit the generator, not this file",
+    lines = ["blapipe convert: 16 DC levels at code centres and two beyond the ends, b = 7, D = 0, design gains",
+             "* written by python3 -m benches.decks; edit the generator, not this file",
              ".include benches/pins.inc", ""]
-    return "\n".join(lines + body(CONVERT_LEVELS) + [".end"]) + "\n"
+    beyond = [-convert_post.OVER_RANGE, convert_post.OVER_RANGE]
+    return "\n".join(lines + body(CONVERT_LEVELS, beyond=beyond) + [".end"]) + "\n"
 
 
-WRITERS = {"convert": convert_deck, "residue": residue_deck}
+def quick_deck():
+    lines = ["blapipe quick: 4 DC levels at code centres, b = 7, D = 0, design gains",
+             "* written by python3 -m benches.decks quick; edit the generator, not this file",
+             ".include benches/pins.inc", ""]
+    return "\n".join(lines + body(convert_post.QUICK_LEVELS) + [".end"]) + "\n"
+
+
+WRITERS = {"convert": convert_deck, "quick": quick_deck, "residue": residue_deck}
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in WRITERS:
-        print(f"usage: python3 -m model.decks {'|'.join(WRITERS)}", file=sys.stderr)
+        print(f"usage: python3 -m benches.decks {'|'.join(WRITERS)}", file=sys.stderr)
         return 2
     path = Path(__file__).resolve().parent.parent / "benches" / f"{argv[1]}.sp"
     path.write_text(WRITERS[argv[1]]())

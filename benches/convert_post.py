@@ -5,6 +5,7 @@ voltage at the sampling instant of the sample whose stage-1 digit that edge capt
 the supply, and the 27 decision outputs. At edge k the stage-1 digit belongs to
 sample k and the stage-2 and flash digits to sample k - 1.
 """
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -12,11 +13,13 @@ from pathlib import Path
 import numpy as np
 
 from model.recombine import VR, code, flash_digit, stage_digit
-from model.records import read_table
+from benches.records import read_table
 
 COLUMNS = (["edge", "time", "vin", "vdd"] + [f"t1_{i}" for i in range(1, 7)]
            + [f"t2_{i}" for i in range(1, 7)] + [f"t3_{i}" for i in range(1, 16)])
 LEVELS = [((level + 0.5) / 128 - 1) * VR for level in range(8, 256, 16)]
+QUICK_LEVELS = [40, 100, 160, 220]
+OVER_RANGE = 0.55
 LEVEL_MATCH = 1e-4
 MARGINAL = 0.2
 
@@ -68,6 +71,15 @@ def codes(rows, levels=LEVELS):
     return found, marginal
 
 
+def over_range(rows):
+    """Codes of the samples beyond the negative and the positive end of the input range."""
+    found = dict((round(vin / OVER_RANGE), got) for vin, (_, got) in zip(rows[:-1, 2], sample_codes(rows))
+                 if abs(abs(vin) - OVER_RANGE) < LEVEL_MATCH)
+    if set(found) != {-1, 1}:
+        raise ValueError("the run holds no sample beyond both ends of the input range")
+    return found[-1], found[1]
+
+
 def errors(found):
     """Largest code error, and the largest after the mean error is removed (LSB)."""
     difference = np.array([got - expected for expected, got in found], dtype=float)
@@ -75,16 +87,26 @@ def errors(found):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = folder / (argv[1] if len(argv) > 1 else "decisions.txt")
+    parser = argparse.ArgumentParser(prog="convert_post")
+    parser.add_argument("file", nargs="?", default="decisions.txt")
+    parser.add_argument("--quick", action="store_true", help="the short run's levels, with no inputs beyond the ends")
+    args = parser.parse_args(argv[1:])
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.file
+    levels = [((level + 0.5) / 128 - 1) * VR for level in QUICK_LEVELS] if args.quick else LEVELS
     try:
-        found, marginal = codes(read(path))
+        rows = read(path)
+        found, marginal = codes(rows, levels)
+        ends = None if args.quick else over_range(rows)
     except ValueError as error:
         print(f"convert_post: {error}", file=sys.stderr)
         return 1
     err, inl = errors(found)
     for expected, got in found:
         print(f"level {expected:3d}: code {got:3d}")
+    if ends:
+        print(f"inputs beyond the ends read {ends[0]} and {ends[1]}")
+        print(f"overrange_low_code = {ends[0]}")
+        print(f"overrange_high_code = {ends[1]}")
     print(f"err_lsb = {err:g}")
     print(f"inl_lsb = {inl:g}")
     print(f"marginal_bits = {marginal}")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import convert_post, decks
+from benches import convert_post, decks
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["cells/subadc.spice", "cells/flash.spice", "cells/blapipe.spice"]

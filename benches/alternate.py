@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from model import convert_post, decks
+from benches import convert_post, decks
 
 HIGH, LOW = 204, 51
 HOLD = 3
@@ -17,7 +17,7 @@ LEVELS = [HIGH] * HOLD + [LOW] * HOLD + [HIGH, LOW] * (ALTERNATE // 2)
 
 def deck():
     lines = ["blapipe memory run: input alternating +-0.6 FS, b = 7, D = 0",
-             "* written by python3 -m model.alternate deck; edit the generator, not this file",
+             "* written by python3 -m benches.alternate deck; edit the generator, not this file",
              ".include benches/pins.inc", ""]
     return "\n".join(lines + decks.body(LEVELS) + [".end"]) + "\n"
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.records import read_table
+from benches.records import read_table
 
 COLUMNS = ["sample", "instant", "vin", "held"]
 HARMONICS = range(2, 10)

@@ -1,0 +1,1 @@
+"""Bench scripts: deck writers and measurements of the converter benches."""
