@@ -3,6 +3,7 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/blapipe.toml
+SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 LONG := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml
 
 .PHONY: setup tables test pytest signoff quick convert power alternate static residue bootsw clean
@@ -30,19 +31,19 @@ quick: setup
 	$(LONG) quick --corner tt --samples 0
 
 convert: setup
-	$(LONG) convert --corner tt --samples 0
+	$(SIM) convert --corner tt --samples 0
 
 power: setup
-	$(LONG) power --corner tt --samples 0
+	$(SIM) power --corner tt --samples 0
 
 alternate: setup
-	$(LONG) alternate --corner tt --samples 0
+	$(SIM) alternate --corner tt --samples 0
 
 static: setup
 	$(LONG) static --samples 0
 
 residue: setup
-	$(LONG) residue --corner slow --samples 0
+	$(SIM) residue --corner slow --samples 0
 
 bootsw: setup
 	$(LONG) bootsw --samples 0

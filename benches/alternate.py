@@ -10,16 +10,17 @@ from pathlib import Path
 from benches import convert_post, decks
 
 HIGH, LOW = 204, 51
-HOLD = 3
-ALTERNATE = 8
+HOLD = 2
+ALTERNATE = 6
 LEVELS = [HIGH] * HOLD + [LOW] * HOLD + [HIGH, LOW] * (ALTERNATE // 2)
 
 
 def deck():
-    lines = ["blapipe memory run: input alternating +-0.6 FS, b = 7, D = 0",
+    lines = ["blapipe memory run: input alternating +-0.6 FS, then beyond both ends, b = 7, D = 0",
              "* written by python3 -m benches.alternate deck; edit the generator, not this file",
              ".include benches/pins.inc", ""]
-    return "\n".join(lines + decks.body(LEVELS) + [".end"]) + "\n"
+    beyond = [-convert_post.OVER_RANGE, convert_post.OVER_RANGE]
+    return "\n".join(lines + decks.body(LEVELS, beyond=beyond) + [".end"]) + "\n"
 
 
 def judge(samples):
@@ -54,10 +55,14 @@ def main(argv):
         rows = convert_post.read(folder / "decisions.txt")
         samples = [(now[2], got) for now, (_, got) in zip(rows[:-1], convert_post.sample_codes(rows))]
         worst = judge(samples)
+        low, high = convert_post.over_range(rows)
     except ValueError as error:
         print(f"alternate: {error}", file=sys.stderr)
         return 1
     print(f"memory_lsb = {worst}")
+    print(f"inputs beyond the ends read {low} and {high}")
+    print(f"overrange_low_code = {low}")
+    print(f"overrange_high_code = {high}")
     return 0
 
 

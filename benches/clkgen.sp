@@ -21,7 +21,7 @@ rd2 d2_src d2 50
 rd1 d1_src d1 50
 rd0 d0_src d0 50
 
-xdut clk en d2 d1 d0 cko p1 p1b p1e p1eb p2 p2b p2e p2eb g0 g0b gr grb l1 l2 cr crb vdda 0 clkgen
+xdut clk en d2 d1 d0 cko p1 p1b p1e p1eb p2 p2b p2e p2eb g0 g0b gr grb l1 l2 cr crb pt2 vdda 0 clkgen
 
 * load the outputs like the switches and comparators
 cp1 p1 0 300f
@@ -41,6 +41,7 @@ cl2 l2 0 30f
 ccko cko 0 20f
 ccr cr 0 30f
 ccrb crb 0 30f
+cpt2 pt2 0 100f
 
 * Relax reltol because the deck holds only logic edges. The stock 1e-4
 * makes the run about 1.7 times longer and moves no edge by
@@ -49,7 +50,7 @@ ccrb crb 0 30f
 
 .control
 set num_threads=1
-save v(pvdd) v(clk) v(en) v(xdut.gap0) i(vsup) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb) v(g0) v(g0b) v(gr) v(grb) v(l1) v(l2) v(cko) v(cr) v(crb)
+save v(pvdd) v(clk) v(en) v(xdut.gap0) i(vsup) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb) v(g0) v(g0b) v(gr) v(grb) v(l1) v(l2) v(cko) v(cr) v(crb) v(pt2)
 let period = 3.125e-9
 let nonoverlap_all = 1e6
 let i_run_all = 0
@@ -112,6 +113,10 @@ foreach code 0 7
   let l1_fall_tick = (l1f - t_conv) / period
   let l2_rise_tick = (l2r - t_conv) / period
   let l2_fall_tick = (l2f - t_conv) / period
+  let t_tail = t_conv + 12 * period
+  meas tran pt2f when v(pt2)=$&vh fall=1 td=$&t_tail
+  let l2_margin_ps = (l2r - pt2f) * 1e12
+  echo "l2_after_pt2_ps_d$code = $&l2_margin_ps"
   let p1_skew_ps = (p1bf - p1r) * 1e12
   let p2_skew_ps = (p2bf - p2r) * 1e12
   echo "p1_rise_tick_d$code = $&p1_rise_tick"
@@ -150,13 +155,17 @@ foreach code 0 7
     let nonoverlap_all = gap_ps
   end
 
-  * check the refresh duty before and after the eighth conversion
+  * check the refresh duty in the first 24 ticks and later
   if $code = 0
     let t_c7 = t_first + 7 * 32 * period
     let t_c8 = t_first + 8 * 32 * period
     let t_c9 = t_first + 9 * 32 * period
     meas tran cr7 avg v(cr) from=$&t_c7 to=$&t_c8
     meas tran cr8 avg v(cr) from=$&t_c8 to=$&t_c9
+    let t_switch = t_first + 24 * period
+    meas tran cr0 avg v(cr) from=$&t_first to=$&t_switch
+    let cr_duty_start = cr0 / (2 * vh)
+    echo "cr_duty_start = $&cr_duty_start"
     let cr_duty_conv7 = cr7 / (2 * vh)
     let cr_duty_conv8 = cr8 / (2 * vh)
     echo "cr_duty_conv7 = $&cr_duty_conv7"
@@ -184,7 +193,7 @@ foreach code 0 7
 
   * check the parked levels
   let park_high = 0
-  foreach node p1 p1e p2 p2e g0 gr l1 l2 cr cko
+  foreach node p1 p1e p2 p2e g0 gr l1 l2 cr cko pt2
     meas tran level max v($node) from=$&t_park to=$&t_end
     if level > park_high
       let park_high = level

@@ -89,24 +89,19 @@ def errors(found):
 def main(argv):
     parser = argparse.ArgumentParser(prog="convert_post")
     parser.add_argument("file", nargs="?", default="decisions.txt")
-    parser.add_argument("--quick", action="store_true", help="the short run's levels, with no inputs beyond the ends")
+    parser.add_argument("--quick", action="store_true", help="the levels of the short run")
     args = parser.parse_args(argv[1:])
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.file
     levels = [((level + 0.5) / 128 - 1) * VR for level in QUICK_LEVELS] if args.quick else LEVELS
     try:
         rows = read(path)
         found, marginal = codes(rows, levels)
-        ends = None if args.quick else over_range(rows)
     except ValueError as error:
         print(f"convert_post: {error}", file=sys.stderr)
         return 1
     err, inl = errors(found)
     for expected, got in found:
         print(f"level {expected:3d}: code {got:3d}")
-    if ends:
-        print(f"inputs beyond the ends read {ends[0]} and {ends[1]}")
-        print(f"overrange_low_code = {ends[0]}")
-        print(f"overrange_high_code = {ends[1]}")
     print(f"err_lsb = {err:g}")
     print(f"inl_lsb = {inl:g}")
     print(f"marginal_bits = {marginal}")

@@ -10,10 +10,12 @@ TICK = 3.125e-9
 PERIOD = 32 * TICK
 ENABLE = 40e-9
 FIRST_TICK = ENABLE + 3 * TICK
-WARM = 0
+WARM = 1
 CHANGE_TICK = 7
 CONVERT_LEVELS = list(range(8, 256, 16))
 WARM_LEVEL = 128
+OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5 klu cshunt=1e-17"
+MAX_STEP = "1n"
 
 
 def differential(code):
@@ -60,11 +62,16 @@ def edges(levels, warm=WARM, beyond=()):
     return warm + len(levels) + len(beyond) + 2
 
 
+def transient(stop):
+    """Transient from zero to stop (seconds), with the converter decks' maximum step."""
+    return f".tran 1n {stop * 1e9:.1f}n 0 {MAX_STEP} uic"
+
+
 def capture(count, stop, decisions="decisions.txt"):
     """Analysis from zero, and the decisions at each of the first count CKO edges written to a file."""
     bits = COLUMNS[4:]
-    lines = [".save v(cko) v(srcp) v(srcn) v(pvdd)", ".save " + " ".join(f"v({name})" for name in bits),
-             f".tran 1n {stop * 1e9:.1f}n 0 1n uic", ".control", "run", "echo figures from the schematic of every block",
+    lines = [".save v(cko) v(srcp) v(srcn) v(pvdd) v(xdut.outp) v(xdut.outn)", ".save " + " ".join(f"v({name})" for name in bits),
+             OPTIONS, transient(stop), ".control", "run", "echo figures from the schematic of every block",
              "let half = v(pvdd)[0] / 2", f"let tick = {TICK * 1e9:g}n", f"echo \"{' '.join(COLUMNS)}\" > {decisions}",
              "let k = 1", f"while k <= {count}", "  meas tran tcko when v(cko)=$&half rise=$&k",
              "  let tsample = tcko - 8.5 * tick", "  let tread = tcko + 0.3n",
@@ -73,7 +80,9 @@ def capture(count, stop, decisions="decisions.txt"):
              "  set row = \"$&k $&tcko $&vin $&vsup\""]
     for name in bits:
         lines += [f"  meas tran b find v({name}) at=$&tread", "  set row = \"$row $&b\""]
-    lines += [f"  echo $row >> {decisions}", "  let k = k + 1", "end", ".endc"]
+    lines += [f"  echo $row >> {decisions}", "  let k = k + 1", "end",
+              "meas tran outp_avg avg v(xdut.outp)", "meas tran outn_avg avg v(xdut.outn)",
+              "echo \"$&outp_avg $&outn_avg\" > analog.txt", ".endc"]
     return lines
 
 
@@ -114,33 +123,20 @@ def residue_reads(clock):
     return lines
 
 
-def residue_deck():
-    """Stage-1 residue at the end of phi1, at the bench clock and at a four times slower one."""
-    lines = ["blapipe residue: stage-1 residue at the end of phi1 against a 4x slower clock, b = 7, D = 0",
-             "* written by python3 -m benches.decks residue; edit the generator, not this file",
-             ".include benches/pins.inc", "", "* input steps at tick 7 of each conversion, in ticks so that they follow the clock"]
+def residue_body(clock):
+    """Sources, analysis and residue reads of one residue run, its tick clock times the bench's."""
     steps = [(0, differential(WARM_LEVEL))]
     steps += [(3 + (RESIDUE_WARM + index) * 32 + CHANGE_TICK, differential(code)) for index, code in enumerate(RESIDUE_LEVELS)]
+    lines = [f".param tick={3.125 * clock:g}n", "", "* input steps at tick 7 of each conversion, in ticks so that they follow the clock"]
     lines += pwl("srcp", "srcp", steps, 1, in_ticks) + pwl("srcn", "srcn", steps, -1, in_ticks)
     falls = RESIDUE_WARM + len(RESIDUE_LEVELS) + 1
     stop = FIRST_TICK + falls * PERIOD + 5e-9
     bits = " ".join(f"v(t1_{index})" for index in range(1, 7))
     header = " ".join(["clock", "vin"] + [f"t1_{index}" for index in range(1, 7)] + ["early", "late"])
     lines += ["", f".save v(xdut.p1) v(xdut.p1e) v(xdut.outp) v(xdut.outn) v(srcp) v(srcn) v(pvdd) {bits}",
-              f".tran 1n {stop * 1e9:.1f}n 0 1n uic", ".control", "run", "echo figures from the schematic of every block",
+              OPTIONS, transient(stop * clock), ".control", "run", "echo figures from the schematic of every block",
               f"echo \"{header}\" > residue.txt"]
-    lines += residue_reads(1)
-    lines += [f"alterparam tick={3.125 * SLOWER:g}n", "reset", f"tran 1n {stop * SLOWER * 1e9:.1f}n 0 1n uic"]
-    lines += residue_reads(SLOWER) + [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def convert_deck():
-    lines = ["blapipe convert: 16 DC levels at code centres and two beyond the ends, b = 7, D = 0, design gains",
-             "* written by python3 -m benches.decks; edit the generator, not this file",
-             ".include benches/pins.inc", ""]
-    beyond = [-convert_post.OVER_RANGE, convert_post.OVER_RANGE]
-    return "\n".join(lines + body(CONVERT_LEVELS, beyond=beyond) + [".end"]) + "\n"
+    return lines + residue_reads(clock) + [".endc"]
 
 
 def quick_deck():
@@ -150,7 +146,7 @@ def quick_deck():
     return "\n".join(lines + body(convert_post.QUICK_LEVELS) + [".end"]) + "\n"
 
 
-WRITERS = {"convert": convert_deck, "quick": quick_deck, "residue": residue_deck}
+WRITERS = {"quick": quick_deck}
 
 
 def main(argv):

@@ -84,6 +84,8 @@ let vocm_s1_b7 = 0.5*(v(outp1)+v(outn1))
 let vocm_s2_b7 = 0.5*(v(outp2)+v(outn2))
 let supply_ua_b7 = -1e6*i(vsupply)
 print vocm_s1_b7 vocm_s2_b7 supply_ua_b7
+let vdd_level = v(pvdd)
+set vdd_level = "$&vdd_level"
 
 * differential voltage injection
 alter vtp1 acmag=0.5
@@ -209,7 +211,80 @@ foreach case s1_b7 s2_b7 s1_b0 s2_b0
   print a0_db_$case gbw_mhz_$case
 end
 let a0_db = min(min(a0_db_s1_b7, a0_db_s2_b7), min(a0_db_s1_b0, a0_db_s2_b0))
+set a0_db_worst = "$&a0_db"
+set pm_dm_worst = "$&pm_dm_deg"
+set pm_cm_worst = "$&pm_cm_deg"
 
-print pm_dm_deg pm_cm_deg a0_db
+
+* gain against output swing at b = 0, from a DC sweep of the input offset
+dc vtp1 -2m 2m 4u
+let vod = v(outp1)-v(outn1)
+let gain = db(deriv(vod))
+meas dc a_rest_s1_b0 find gain when vod=0
+set a_rest_s1_b0 = "$&a_rest_s1_b0"
+meas dc a_p125_s1_b0 find gain when vod=0.25
+set a_p125_s1_b0 = "$&a_p125_s1_b0"
+meas dc a_n125_s1_b0 find gain when vod=-0.25
+set a_n125_s1_b0 = "$&a_n125_s1_b0"
+meas dc a_p250_s1_b0 find gain when vod=0.5
+set a_p250_s1_b0 = "$&a_p250_s1_b0"
+meas dc a_n250_s1_b0 find gain when vod=-0.5
+set a_n250_s1_b0 = "$&a_n250_s1_b0"
+dc vtp2 -2m 2m 4u
+let vod = v(outp2)-v(outn2)
+let gain = db(deriv(vod))
+meas dc a_rest_s2_b0 find gain when vod=0
+set a_rest_s2_b0 = "$&a_rest_s2_b0"
+meas dc a_p125_s2_b0 find gain when vod=0.25
+set a_p125_s2_b0 = "$&a_p125_s2_b0"
+meas dc a_n125_s2_b0 find gain when vod=-0.25
+set a_n125_s2_b0 = "$&a_n125_s2_b0"
+meas dc a_p250_s2_b0 find gain when vod=0.5
+set a_p250_s2_b0 = "$&a_p250_s2_b0"
+meas dc a_n250_s2_b0 find gain when vod=-0.5
+set a_n250_s2_b0 = "$&a_n250_s2_b0"
+alter vb2 dc=$vdd_level
+alter vb1 dc=$vdd_level
+alter vb0 dc=$vdd_level
+
+* gain against output swing at b = 7, from a DC sweep of the input offset
+dc vtp1 -2m 2m 4u
+let vod = v(outp1)-v(outn1)
+let gain = db(deriv(vod))
+meas dc a_rest_s1_b7 find gain when vod=0
+set a_rest_s1_b7 = "$&a_rest_s1_b7"
+meas dc a_p125_s1_b7 find gain when vod=0.25
+set a_p125_s1_b7 = "$&a_p125_s1_b7"
+meas dc a_n125_s1_b7 find gain when vod=-0.25
+set a_n125_s1_b7 = "$&a_n125_s1_b7"
+meas dc a_p250_s1_b7 find gain when vod=0.5
+set a_p250_s1_b7 = "$&a_p250_s1_b7"
+meas dc a_n250_s1_b7 find gain when vod=-0.5
+set a_n250_s1_b7 = "$&a_n250_s1_b7"
+dc vtp2 -2m 2m 4u
+let vod = v(outp2)-v(outn2)
+let gain = db(deriv(vod))
+meas dc a_rest_s2_b7 find gain when vod=0
+set a_rest_s2_b7 = "$&a_rest_s2_b7"
+meas dc a_p125_s2_b7 find gain when vod=0.25
+set a_p125_s2_b7 = "$&a_p125_s2_b7"
+meas dc a_n125_s2_b7 find gain when vod=-0.25
+set a_n125_s2_b7 = "$&a_n125_s2_b7"
+meas dc a_p250_s2_b7 find gain when vod=0.5
+set a_p250_s2_b7 = "$&a_p250_s2_b7"
+meas dc a_n250_s2_b7 find gain when vod=-0.5
+set a_n250_s2_b7 = "$&a_n250_s2_b7"
+
+* worst gain at each swing over both configurations and both codes
+* Measures live in the plot of their own sweep, so the worst is taken from the saved variables.
+let a_125_db = min(min($a_p125_s1_b7, $a_n125_s1_b7), min($a_p125_s2_b7, $a_n125_s2_b7))
+let a_125_db = min(a_125_db, min(min($a_p125_s1_b0, $a_n125_s1_b0), min($a_p125_s2_b0, $a_n125_s2_b0)))
+let a_250_db = min(min($a_p250_s1_b7, $a_n250_s1_b7), min($a_p250_s2_b7, $a_n250_s2_b7))
+let a_250_db = min(a_250_db, min(min($a_p250_s1_b0, $a_n250_s1_b0), min($a_p250_s2_b0, $a_n250_s2_b0)))
+
+let a0_db = $a0_db_worst
+let pm_dm_deg = $pm_dm_worst
+let pm_cm_deg = $pm_cm_worst
+print pm_dm_deg pm_cm_deg a0_db a_125_db a_250_db
 .endc
 .end

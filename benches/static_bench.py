@@ -1,38 +1,21 @@
-"""Static bench: 64 DC levels in four parallel converter runs, and a wake run from power-down.
+"""Static bench: 64 DC levels in eight parallel converter runs, and a wake run from power-down.
 
 Runs as a signoff command bench: it writes its decks from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 the converter's parent cells, runs ngspice on each in a folder of its own under $SIGNOFF_DIR,
 and prints err_lsb and wake_us.
 """
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from benches import convert_post, decks
+from benches import convert_post, decks, parallel
 
-ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ["cells/subadc.spice", "cells/flash.spice", "cells/blapipe.spice"]
 STATIC_CODES = [int(round(6 + index * 244 / 63)) for index in range(64)]
-RUNS = 4
+RUNS = 8
 WAKE_CODE = 140
 WAKE_CONVERSIONS = 18
 SETTLED = 3
-ERRORS = ("Error", "ERROR", "Timestep too small", "simulation(s) aborted", "failed!")
-
-
-def pins():
-    """Pin drive of the converter benches, less its includes of the parent cells."""
-    lines = (ROOT / "benches" / "pins.inc").read_text().splitlines()
-    return [line for line in lines if not line.lower().startswith(".include cells/")]
-
-
-def deck(title, header, netlist, body):
-    lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / parent}" for parent in PARENTS] + pins() + [""] + body + [".end"]
-    return "\n".join(lines) + "\n"
 
 
 def wake_body(preset):
@@ -58,40 +41,19 @@ def wake_time(samples, enable):
     return samples[first][0] - enable, tail
 
 
-def run_all(folder, decks_by_name):
-    processes = {}
-    for name, text in decks_by_name.items():
-        where = folder / name
-        where.mkdir(parents=True, exist_ok=True)
-        (where / "run.sp").write_text(text)
-        log = open(where / "run.log", "w")
-        processes[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT), log)
-        print(f"static: started {name}", flush=True)
-    failed = []
-    for name, (process, log) in processes.items():
-        code = process.wait()
-        log.close()
-        text = (folder / name / "run.log").read_text(errors="replace")
-        bad = [line for line in text.splitlines() if any(word in line for word in ERRORS)]
-        if code or bad:
-            failed.append(f"{name}: exit {code}; {bad[:3]}")
-        print(f"static: {name} ended with exit code {code}", flush=True)
-    return failed
-
-
 def main():
     try:
-        header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        print(f"static: {missing} is not set; run it through signoff", file=sys.stderr)
+        header, netlist, folder = parallel.signoff_files()
+    except RuntimeError as error:
+        print(f"static: {error}", file=sys.stderr)
         return 2
     folder = Path(folder)
     jobs = {}
     for index in range(RUNS):
         codes = STATIC_CODES[index::RUNS]
-        jobs[f"levels{index + 1}"] = deck(f"blapipe static levels, run {index + 1}", header, netlist, decks.body(codes))
-    jobs["wake"] = deck("blapipe wake at code 140", header, netlist, wake_body([]))
-    failed = run_all(folder, jobs)
+        jobs[f"levels{index + 1}"] = parallel.deck(f"blapipe static levels, run {index + 1}", header, netlist, decks.body(codes))
+    jobs["wake"] = parallel.deck("blapipe wake at code 140", header, netlist, wake_body([]))
+    failed = parallel.run_all(folder, jobs, "static")
     if failed:
         print("static: simulation failed: " + " | ".join(failed), file=sys.stderr)
         return 1

@@ -83,14 +83,17 @@ xmbnc VBN VBNC BN2 VSS sg13_lv_nmos w=9.78u l=1u ng=2 as=3.325p ad=1.858p ps=20.
 xmbnr BN2 VBN VSS VSS sg13_lv_nmos w=19.8u l=2u ng=4 as=5.247p ad=3.762p ps=31.82u pd=21.32u
 
 * CMFB reference branch, a replica of the control devices
-* gm/ID 13.5 at L=0.5, tt (mos_tt)
-xmbrp BR1 VBP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The replica is one finger of a control device at the same current density, because a
+* narrower finger shifts its threshold and the output common mode with it. Its cascode
+* holds BR2 near the folding nodes, which the boost amplifiers keep at VFR.
+* load and cascode at 0.4 of one side's load current, gm/ID 13.5 at L=0.5, tt (mos_tt)
+xmbrp BR1 VBP VDD VDD sg13_lv_pmos w=10.67u l=0.5u ng=2 as=3.628p ad=2.027p ps=22.7u pd=11.43u
 * gm/ID 15 at L=0.25, tt (mos_tt)
-xmbrpc VREF VBPC BR1 VDD sg13_lv_pmos w=5.63u l=0.25u ng=1 as=1.914p ad=1.914p ps=11.94u pd=11.94u
-* gm/ID 15 at L=1, tt (mos_tt)
-xmbrc VREF VBNC BR2 VSS sg13_lv_nmos w=2.44u l=1u ng=1 as=0.8296p ad=0.8296p ps=5.56u pd=5.56u
-* gm/ID 15 at L=1, tt (mos_tt)
-xmbrr BR2 VREF VSS VSS sg13_lv_nmos w=2.47u l=1u ng=1 as=0.8398p ad=0.8398p ps=5.62u pd=5.62u
+xmbrpc VREF VBPC BR1 VDD sg13_lv_pmos w=15u l=0.25u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+* gm/ID 11.3 at L=1, 4.3 uA/um, tt (mos_tt)
+xmbrc VREF VBNC BR2 VSS sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+* gm/ID 13.6 at L=1, 2.4 uA/um, tt (mos_tt)
+xmbrr BR2 VREF VSS VSS sg13_lv_nmos w=5.25u l=1u ng=1 as=1.785p ad=1.785p ps=11.18u pd=11.18u
 
 * VBNC branch
 * gm/ID 13.5 at L=0.5, tt (mos_tt)

@@ -17,10 +17,7 @@ xdrefn VREFN VSS cap_cmim w=40u l=40u
 xdvcm VCM VSS cap_cmim w=40u l=40u
 
 * clocks
-xclk CLK EN D2 D1 D0 CKO P1 P1B P1E P1EB P2 P2B P2E P2EB G0 G0B GR GRB L1 L2 CR CRB VDD VSS clkgen
-
-* stage-2 top plates also held in tick 0, so the bottom-plate short clears the charge
-xpt2 PT2 P1E G0 VDD VSS sg13g2_or2_1
+xclk CLK EN D2 D1 D0 CKO P1 P1B P1E P1EB P2 P2B P2E P2EB G0 G0B GR GRB L1 L2 CR CRB PT2 VDD VSS clkgen
 
 * shared OTA with its common-mode feedback, bias DAC and VCMI
 xota OXP OXM OUTP OUTN VCMI VCM CR CRB EN B2 B1 B0 VDD VSS otacore
@@ -44,4 +41,8 @@ xlad VREFP VREFN EN R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 VDD VSS l
 xsa1 VINP VINN L1 R3 R5 R7 R9 R11 R13 T1_1 T1_2 T1_3 T1_4 T1_5 T1_6 VDD VSS subadc
 xsa2 OUTP OUTN L2 R3 R5 R7 R9 R11 R13 T2_1 T2_2 T2_3 T2_4 T2_5 T2_6 VDD VSS subadc
 xfl OUTP OUTN L1 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 T3_1 T3_2 T3_3 T3_4 T3_5 T3_6 T3_7 T3_8 T3_9 T3_10 T3_11 T3_12 T3_13 T3_14 T3_15 VDD VSS flash
+
+* wire loads of the OTA outputs across the comparator array, about 200 um at 0.2 fF/um
+xwoutp OUTP VSS cparasitic c=40f
+xwoutn OUTN VSS cparasitic c=40f
 .ends blapipe

@@ -44,4 +44,21 @@ xc13 R13 VSS cap_cmim w=30u l=30u
 xc14 R14 VSS cap_cmim w=30u l=30u
 xc15 R15 VSS cap_cmim w=30u l=30u
 
+* wire loads of the tap lines across the macro
+xw1 R1 VSS cparasitic c=30f
+xw2 R2 VSS cparasitic c=30f
+xw3 R3 VSS cparasitic c=30f
+xw4 R4 VSS cparasitic c=30f
+xw5 R5 VSS cparasitic c=30f
+xw6 R6 VSS cparasitic c=30f
+xw7 R7 VSS cparasitic c=30f
+xw8 R8 VSS cparasitic c=30f
+xw9 R9 VSS cparasitic c=30f
+xw10 R10 VSS cparasitic c=30f
+xw11 R11 VSS cparasitic c=30f
+xw12 R12 VSS cparasitic c=30f
+xw13 R13 VSS cparasitic c=30f
+xw14 R14 VSS cparasitic c=30f
+xw15 R15 VSS cparasitic c=30f
+
 .ends ladder

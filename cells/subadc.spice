@@ -2,6 +2,11 @@
 
 .subckt subadc INP INN CK R3 R5 R7 R9 R11 R13 T1 T2 T3 T4 T5 T6 VDD VSS
 
+* wire loads of the input and clock lines
+xwinp INP VSS cparasitic c=40f
+xwinn INN VSS cparasitic c=40f
+xwck CK VSS cparasitic c=20f
+
 * one comparator per threshold
 xc1 INP INN R3 R13 CK T1 q1 VDD VSS strongarm
 xc2 INP INN R5 R11 CK T2 q2 VDD VSS strongarm

@@ -29,8 +29,8 @@ run does not exist yet or does not pass, and the item is on the pending list
        starting state.
      - Converter run with the input alternating +-0.6 FS between conversions, every code
        within 1 LSB of its steady DC code (``make alternate``). Model SNDR with the term.
-     - open: circuit fix built; the alternating run is built and not run yet; the model term
-       is not built
+     - circuit met on the schematic: the alternating run (CI, tt) holds every alternating code
+       on its steady code (0 LSB); the model term is not built, so open
    * - DR-2
      - With Cs/Cf = 4 the flash step is 1.12 output LSB at the stop gains and the floor to 8
        bits re-quantises (44.9 to 48.7 dB noise-free).
@@ -64,8 +64,8 @@ run does not exist yet or does not pass, and the item is on the pending list
      - Comparators fed by the OTA latch half a tick before the end of the phase, while the
        OTA drives their node.
      - convert bench at slow; a run with the latch moved onto the steering edge.
-     - open: timing built in clkgen; the flash's own kickback (about 30 mV at tt) now
-       compresses large stage-2 residues, see ``doc/failures.md``
+     - open: timing built in clkgen; at tt every code is held (convert bench), at slow the
+       flash saturates (8 LSB), cause open
    * - DR-6
      - After a long power-down the SC CMFB sense capacitors sit about 0.45 V off and gap-only
        refresh needs 17 gaps: wake 1.7 us.
@@ -96,8 +96,9 @@ run does not exist yet or does not pass, and the item is on the pending list
      - Static bench runs 4 parallel runs of 16 levels and the wake run; budget 180
        core-minutes.
      - Run time of each bench at typical, extrapolated to the CI total (``doc/runtimes.md``).
-     - open: a whole-converter run takes about an hour, far over the budget; the
-       whole-converter benches run outside CI
+     - open: the whole converter costs 1.15 s of CPU per simulated ns; the convert, power,
+       residue and alternating benches run in CI, the static bench does not fit
+       (``doc/runtimes.md``)
    * - DR-10
      - I = I_full (2 + b) / 9 reaches the floor before the 5 % stop; ties steer D.
      - serious
@@ -144,3 +145,109 @@ run does not exist yet or does not pass, and the item is on the pending list
        point with EN low.
      - Wake run of the static bench at code 140 (``make static``).
      - open: wake run built at code 140 from power-down, not run yet
+
+A review of the first whole circuit and of whole-converter runs at typical (R-1 to R-10)
+followed. Its cases and their status:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 22 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R-1
+     - The OTA lost gain with output swing: at tt 38 dB at +-0.25 V a side, because the
+       folding nodes left the NMOS cascodes no headroom. The error grows with the residue.
+     - blocking
+     - Gain-boosted NMOS cascodes, each folding node held at a reference about 0.1 V lower
+       (VFR), wider cascodes.
+     - Loop bench: ``a0_db`` at rest and ``a_125_db``, ``a_250_db`` at +-0.125 and +-0.25 V
+       a side, worst over both configurations and bias codes, every corner (CI).
+     - met on the schematic: 59.5, 59.4 and 50.4 dB at +-0.25 V a side at tt, slow and fast
+       (targets 50 dB slow, 46 dB fast)
+   * - R-2
+     - Both stage gains read about 9 % low in the converter.
+     - serious
+     - A converter run on the first OTA read the stage-1 gain 4.08 (2.9 % low, not 9 %) with
+       an in-circuit OTA gain of 334: the feedback factor (1/beta about 11) was the loss. The
+       new OTA has 61 dB and half the input capacitance (48 fF a side).
+     - Residue bench: ``gain1`` fitted to the residue 0.1 ns before P1E falls, and
+       ``late_shift_mv`` against the read at P1's fall (slow, CI).
+     - partly met: the residue bench read 4.08 at tt on the first OTA; on this OTA the
+       converter holds every code at tt, and at slow the stage-1 gain reads 4.00 (4.7 % low)
+       with a 20 mV shift at P1's fall, which is open
+   * - R-3
+     - Comparator thresholds move with the input common mode (up to 2d near the outer taps),
+       and the OTA output common mode sat 17 to 30 mV above VCM during the phases.
+     - serious
+     - The CMFB reference replica was redrawn to match the boosted folding nodes (common
+       mode within 3.8 mV of VCM in the loop bench at every corner). A flash with input
+       capacitors that store the taps in the gaps was drawn and not taken (see
+       ``doc/failures.md``).
+     - Comparator bench threshold against input common mode +-50 mV at every corner.
+     - open: the comparator is unchanged and the bench does not print the common-mode
+       figures yet
+   * - R-4
+     - The loop bench is optimistic: lumped 80 fF for the comparators, ideal VCMI and an
+       ideal common-mode servo.
+     - moderate
+     - Load the loop bench with the real cells in their amplify state.
+     - Loop bench with the real loads at every corner.
+     - open: with the real cells the operating point stalls (boost capacitors of the on
+       bootstrapped switches, bistable comparators); the lumped loads stay
+   * - R-5
+     - Stage 2's top plates open through PT2, but L2 waited only for P1EB, so the stage-2
+       sub-ADC's kick could land before stage 2 stops sampling.
+     - moderate
+     - PT2 is made inside the clock generator and L2 rises only after PT2 has fallen.
+     - ``benches/clkgen.sp``: ``l2_after_pt2_ps`` at tt, slow and fast, D = 0 and 7.
+     - met on the schematic: 353, 587 and 230 ps at tt, slow and fast
+   * - R-6
+     - The converter never produces codes 0, 1, 254 and 255 at G1 = 4.2, and over-range
+       inputs read 253 and 2.
+     - serious
+     - None in this release. With G1 above 4 every digit saturates before full scale, and
+       with G1 G2 below 16 mid-range codes are skipped (9, 13, 242, 246 at G1 = G2 = 3.9), so
+       no choice of the gains alone covers the search's landings from 3.9 to 4.2. A flash
+       range beyond +-VR or a stage-1 gain of 4 with a stage-2 gain near 4.4 is needed, which
+       is a change of the plan.
+     - ``tests/test_pipeline.py``: every code over the search's gains and over-range reads,
+       both kept as listed misses; the alternating run prints the codes of inputs 0.55 V
+       beyond both ends (``overrange_low_code``, ``overrange_high_code``).
+     - open: over-range inputs read 2 and 253 (alternate bench, tt); a change of the plan is
+       needed
+   * - R-7
+     - The first code after EN rises is not valid (a mid-scale input read 162).
+     - minor
+     - The README names the first valid CKO edge; the level benches convert one warm-up
+       conversion first.
+     - Convert bench (tt, CI); the wake figure of the static bench.
+     - answered: the conversion sampled at the end of the first conversion read 4 LSB high at
+       tt, the next one its own code; the README names the fourth rising CKO edge after EN
+       as the first valid code. The wake figure waits for the static bench
+   * - R-8
+     - Estimated wire loads stood only in share and mdac.
+     - minor
+     - Wire loads added on the comparator inputs (40 fF) and clock (20 fF) of the sub-ADCs,
+       the ladder taps (30 fF), the OTA outputs (40 fF) and every clock and phase line of
+       the clock generator (20 to 70 fF).
+     - Every converter bench.
+     - built
+   * - R-9
+     - model/ mixed the converter's model with bench scripts.
+     - style
+     - Deck writers and measurements moved to ``benches/``; ``model/`` holds the
+       recombination and the ideal pipeline.
+     - ``make pytest``.
+     - done
+   * - R-10
+     - The README's main command took over an hour.
+     - use
+     - ``make quick`` converts four levels and prints their codes; the 16-level run is
+       ``make convert``.
+     - ``make quick``.
+     - done

@@ -95,12 +95,11 @@ def test_over_range_missing_fails(tmp_path):
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "decisions.txt", list(convert_post.LEVELS) + [-0.55, 0.55])
+    write(tmp_path / "decisions.txt", list(convert_post.LEVELS))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert convert_post.main(["convert_post"]) == 0
     out = capsys.readouterr().out
     assert "err_lsb = 0" in out and "inl_lsb = 0" in out
-    assert "overrange_low_code = 2" in out and "overrange_high_code = 253" in out
 
 
 def test_main_fails_without_file(tmp_path, monkeypatch):
@@ -113,4 +112,4 @@ def test_main_short_run_levels(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert convert_post.main(["convert_post", "--quick"]) == 0
     out = capsys.readouterr().out
-    assert "level 160: code 160" in out and "err_lsb = 0" in out and "overrange" not in out
+    assert "level 160: code 160" in out and "err_lsb = 0" in out

@@ -22,8 +22,34 @@ def test_pwl_sides_are_opposite():
     assert "{vcm-0.1708984}" in plus[-2] and "{vcm+0.1708984}" in minus[-2]
 
 
-def test_convert_deck_reads_every_level():
-    text = decks.convert_deck()
-    assert f"while k <= {len(decks.CONVERT_LEVELS) + 4}" in text
+def test_quick_deck_reads_every_level():
+    text = decks.quick_deck()
+    assert f"while k <= {decks.WARM + 6}" in text
     assert text.count("meas tran b find") == 27
-    assert text.startswith("blapipe convert")
+    assert text.startswith("blapipe quick")
+
+
+def test_levels_split_over_the_runs():
+    from benches import convert_bench
+    groups = [decks.CONVERT_LEVELS[index::convert_bench.RUNS] for index in range(convert_bench.RUNS)]
+    assert sorted(sum(groups, [])) == decks.CONVERT_LEVELS == list(range(8, 256, 16))
+
+
+def test_convert_bench_needs_signoff(monkeypatch):
+    from benches import convert_bench
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert convert_bench.main() == 2
+
+
+def test_mean_outputs_known_answer(tmp_path):
+    from benches import convert_bench
+    (tmp_path / "analog.txt").write_text("0.467178 0.651718\n")
+    assert convert_bench.read_outputs(tmp_path / "analog.txt") == (0.467178, 0.651718)
+
+
+@pytest.mark.parametrize("text", ["", "0.4\n", "0.4 x\n", "0.4 -0.6\n"])
+def test_mean_outputs_garbled_fail(tmp_path, text):
+    from benches import convert_bench
+    (tmp_path / "analog.txt").write_text(text)
+    with pytest.raises(ValueError):
+        convert_bench.read_outputs(tmp_path / "analog.txt")

@@ -74,3 +74,16 @@ def test_main_fails_without_table(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert residue_post.main() == 1
+
+
+def test_residue_bench_needs_signoff(monkeypatch):
+    from benches import residue_bench
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert residue_bench.main() == 2
+
+
+def test_residue_runs_read_their_own_clock():
+    from benches import decks
+    fast, slow = "\n".join(decks.residue_body(1)), "\n".join(decks.residue_body(4))
+    assert ".param tick=3.125n" in fast and ".param tick=12.5n" in slow
+    assert 'set row = "1 $&vin"' in fast and 'set row = "4 $&vin"' in slow

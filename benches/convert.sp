@@ -1,160 +1,0 @@
-blapipe convert: 16 DC levels at code centres and two beyond the ends, b = 7, D = 0, design gains
-* written by python3 -m benches.decks; edit the generator, not this file
-.include benches/pins.inc
-
-* differential input, one level a conversion from conversion 0 on
-vsrcp srcp 0 pwl(0 {vcm+0.0009766}
-+ 71.250n {vcm+0.0009766}
-+ 71.350n {vcm-0.2333984}
-+ 171.250n {vcm-0.2333984}
-+ 171.350n {vcm-0.2021484}
-+ 271.250n {vcm-0.2021484}
-+ 271.350n {vcm-0.1708984}
-+ 371.250n {vcm-0.1708984}
-+ 371.350n {vcm-0.1396484}
-+ 471.250n {vcm-0.1396484}
-+ 471.350n {vcm-0.1083984}
-+ 571.250n {vcm-0.1083984}
-+ 571.350n {vcm-0.0771484}
-+ 671.250n {vcm-0.0771484}
-+ 671.350n {vcm-0.0458984}
-+ 771.250n {vcm-0.0458984}
-+ 771.350n {vcm-0.0146484}
-+ 871.250n {vcm-0.0146484}
-+ 871.350n {vcm+0.0166016}
-+ 971.250n {vcm+0.0166016}
-+ 971.350n {vcm+0.0478516}
-+ 1071.250n {vcm+0.0478516}
-+ 1071.350n {vcm+0.0791016}
-+ 1171.250n {vcm+0.0791016}
-+ 1171.350n {vcm+0.1103516}
-+ 1271.250n {vcm+0.1103516}
-+ 1271.350n {vcm+0.1416016}
-+ 1371.250n {vcm+0.1416016}
-+ 1371.350n {vcm+0.1728516}
-+ 1471.250n {vcm+0.1728516}
-+ 1471.350n {vcm+0.2041016}
-+ 1571.250n {vcm+0.2041016}
-+ 1571.350n {vcm+0.2353516}
-+ 1671.250n {vcm+0.2353516}
-+ 1671.350n {vcm-0.2750000}
-+ 1771.250n {vcm-0.2750000}
-+ 1771.350n {vcm+0.2750000}
-+ )
-vsrcn srcn 0 pwl(0 {vcm-0.0009766}
-+ 71.250n {vcm-0.0009766}
-+ 71.350n {vcm+0.2333984}
-+ 171.250n {vcm+0.2333984}
-+ 171.350n {vcm+0.2021484}
-+ 271.250n {vcm+0.2021484}
-+ 271.350n {vcm+0.1708984}
-+ 371.250n {vcm+0.1708984}
-+ 371.350n {vcm+0.1396484}
-+ 471.250n {vcm+0.1396484}
-+ 471.350n {vcm+0.1083984}
-+ 571.250n {vcm+0.1083984}
-+ 571.350n {vcm+0.0771484}
-+ 671.250n {vcm+0.0771484}
-+ 671.350n {vcm+0.0458984}
-+ 771.250n {vcm+0.0458984}
-+ 771.350n {vcm+0.0146484}
-+ 871.250n {vcm+0.0146484}
-+ 871.350n {vcm-0.0166016}
-+ 971.250n {vcm-0.0166016}
-+ 971.350n {vcm-0.0478516}
-+ 1071.250n {vcm-0.0478516}
-+ 1071.350n {vcm-0.0791016}
-+ 1171.250n {vcm-0.0791016}
-+ 1171.350n {vcm-0.1103516}
-+ 1271.250n {vcm-0.1103516}
-+ 1271.350n {vcm-0.1416016}
-+ 1371.250n {vcm-0.1416016}
-+ 1371.350n {vcm-0.1728516}
-+ 1471.250n {vcm-0.1728516}
-+ 1471.350n {vcm-0.2041016}
-+ 1571.250n {vcm-0.2041016}
-+ 1571.350n {vcm-0.2353516}
-+ 1671.250n {vcm-0.2353516}
-+ 1671.350n {vcm+0.2750000}
-+ 1771.250n {vcm+0.2750000}
-+ 1771.350n {vcm-0.2750000}
-+ )
-
-.save v(cko) v(srcp) v(srcn) v(pvdd)
-.save v(t1_1) v(t1_2) v(t1_3) v(t1_4) v(t1_5) v(t1_6) v(t2_1) v(t2_2) v(t2_3) v(t2_4) v(t2_5) v(t2_6) v(t3_1) v(t3_2) v(t3_3) v(t3_4) v(t3_5) v(t3_6) v(t3_7) v(t3_8) v(t3_9) v(t3_10) v(t3_11) v(t3_12) v(t3_13) v(t3_14) v(t3_15)
-.tran 1n 1979.4n 0 1n uic
-.control
-run
-echo figures from the schematic of every block
-let half = v(pvdd)[0] / 2
-let tick = 3.125n
-echo "edge time vin vdd t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 t3_1 t3_2 t3_3 t3_4 t3_5 t3_6 t3_7 t3_8 t3_9 t3_10 t3_11 t3_12 t3_13 t3_14 t3_15" > decisions.txt
-let k = 1
-while k <= 20
-  meas tran tcko when v(cko)=$&half rise=$&k
-  let tsample = tcko - 8.5 * tick
-  let tread = tcko + 0.3n
-  meas tran vinp find v(srcp) at=$&tsample
-  meas tran vinn find v(srcn) at=$&tsample
-  let vin = vinp - vinn
-  meas tran vsup find v(pvdd) at=$&tread
-  set row = "$&k $&tcko $&vin $&vsup"
-  meas tran b find v(t1_1) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t1_2) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t1_3) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t1_4) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t1_5) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t1_6) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t2_1) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t2_2) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t2_3) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t2_4) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t2_5) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t2_6) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_1) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_2) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_3) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_4) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_5) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_6) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_7) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_8) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_9) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_10) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_11) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_12) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_13) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_14) at=$&tread
-  set row = "$row $&b"
-  meas tran b find v(t3_15) at=$&tread
-  set row = "$row $&b"
-  echo $row >> decisions.txt
-  let k = k + 1
-end
-.endc
-.end

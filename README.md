@@ -9,9 +9,9 @@ falls 5 % below its value at full bias and 50 % duty, then keeps both codes and 
 through power-down. The macro wakes from power-down and converts within 1.5 us.
 
 Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, cap_cmim and rppd,
-sized from gm/ID tables swept at three corners (`make tables`). This release is the first
-complete circuit: every block is a first cut, and the whole converter converts at the typical
-corner with the bias and duty codes applied as pins, but it does not yet hold 1 LSB (see
+sized from gm/ID tables swept at three corners (`make tables`). The OTA's NMOS cascodes are
+gain-boosted, which keeps its gain near 60 dB over the output swing. The whole converter
+holds every code at the typical corner with the bias and duty codes applied as pins (see
 Results). The start-up search, its logic and the layout of the OTA core are not built yet
 (see Status).
 
@@ -32,7 +32,7 @@ Results). The start-up search, its logic and the layout of the OTA core are not 
   mdac stage 2  <- bootsw x2 <-+------> subadc (stage 2) T2_1..6 <----+
   8 x 20 fF a side, Cf 38 fF   +------> flash (15 comparators) T3_1..15
                                                     ^
-   CLK, EN, D2..D0 --> clkgen --> phases P1 P1E P2 P2E G0 GR, latch clocks L1 L2, CR, CKO
+   CLK, EN, D2..D0 --> clkgen --> phases P1 P1E P2 P2E PT2 G0 GR, latch clocks L1 L2, CR, CKO
 ```
 
 ## Views
@@ -41,11 +41,12 @@ Results). The start-up search, its logic and the layout of the OTA core are not 
 |---|---|
 | cells, one subcircuit each | `cells/*.spice` (`blapipe.spice` is the top level) |
 | benches, plain ngspice decks | `benches/*.sp`, pin drive in `benches/pins.inc` |
+| deck writers, parallel converter runs and bench measurements | `benches/*.py` (Python, numpy) |
 | device tables | `tables/sweep.py` writes `tables/out/*.csv`; `tables/plot.py` draws `doc/gmid.png` |
-| model and bench measurements | `model/` (Python, numpy) |
+| model: recombination and ideal pipeline | `model/` (Python, numpy) |
 | tests of the model and measurements | `tests/` |
-| sign-off configuration | `signoff/blapipe.toml`, the locked limits `signoff/blapipe.limits.toml`, open items `signoff/pending` |
-| design review and failures | `doc/design_review.rst`, `doc/failures.md` |
+| sign-off configuration | `signoff/blapipe.toml`, the locked limits `signoff/blapipe.limits.toml`, open items `signoff/pending`; runs outside CI in `long/longruns.toml` |
+| design review, failures and run times | `doc/design_review.rst`, `doc/failures.md`, `doc/runtimes.md` |
 | start-up calibration (to be built) | `doc/calibration.md` |
 
 The device tables drive every size in `cells/`; each sized device cites its table point in
@@ -86,48 +87,61 @@ with d1 and d2 the thermometer counts less 3, d3 the flash count and G1, G2 the 
 | 17+D .. 31 | phi2 | sample the input | amplify with the OTA |
 
 Top plates open half a tick (one CLK falling edge) before bottom plates. The stage-2 sub-ADC
-latches half a tick before the end of phi1 and the flash half a tick before the end of phi2,
-while the OTA still drives their inputs.
+latches half a tick before the end of phi1, once stage 2's top plates have opened, and the
+stage-1 sub-ADC and the flash half a tick before the end of phi2, while the OTA still drives
+their inputs. Every edge follows a CLK edge through a synchronous tick counter. The duty code
+must change only on the rising CKO edge.
+
+After EN rises the clock generator starts on the next falling CLK edge. The sample taken at
+the end of the first conversion is not valid (a code read 4 LSB high at tt, while the common-mode
+feedback is still refreshed on every tick), so the first valid code is the one completed at
+the fourth rising CKO edge after EN rises, about 0.33 us later. The level benches convert one
+mid-scale warm-up conversion before their levels.
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and name the run that made them:
-`signoff run signoff/blapipe.toml` is the CI run, `make NAME` runs the bench NAME of
-`long/longruns.toml` outside CI. Tables per corner are written to
+Figures come from the schematic (no block is drawn yet) and name the run that made them.
+`signoff run signoff/blapipe.toml` is the CI run; `signoff sim` runs one of its benches at one
+corner, as the make targets do. Every row below was run in the configuration of this release,
+with the simulator options of `doc/runtimes.md`. Tables per corner are written to
 `build/signoff/blapipe/spec/table.md` by each run.
 
 | row | limit | result | corner | run | status |
 |---|---|---|---|---|---|
-| function_tt, code error over 16 levels | <= 1 LSB | 2 LSB at 4 levels (codes 40, 100, 160, 220 read 40, 98, 160, 222) | tt | 4-level run of the convert deck (levels from conversion 0, reltol = 1e-4), 33 min | not met |
-| stability_dm, phase margin, both stage configurations, b = 7 and 0 | >= 60 deg | 86.4 deg (worst) | slow | `signoff run` | met (schematic) |
-| stability_cm | >= 45 deg | 78.2 deg (worst) | slow | `signoff run` | met (schematic) |
-| OTA DC gain (loop bench a0_db, target) | >= 50 dB slow, >= 46 dB fast | 52.4 / 50.6 / 48.2 dB | slow / tt / fast | `signoff run` | met (schematic) |
-| startup, bias to 95 % from EN step and supply ramp | <= 0.5 us | 0.034 us (worst) | slow | `signoff run` | met (schematic) |
-| pd_current, EN low, CLK running | <= 10 uA | 2.32 uA, of which about 0.005 uA for the clock | fast | `signoff run` | met on the schematic without the retained logic, which is not built |
-| power, b = 7, near-Nyquist sine, conversions 3 to 6 | <= 3.2 mW | 0.52 mW (0.49 supply, 0.03 references) | tt | `make power`, with the clock generator before its redraw | met on the schematic outside CI |
-| residue, static, wake, agreement, sndr, logic and flow rows | | not measured | | | open (see Status) |
+| function_tt, code error over 16 levels | <= 1 LSB | 0 LSB | tt | convert bench (`make convert`) | met (schematic) |
+| function, every corner | <= 1 LSB | 0 / 8 / 1 LSB | tt / slow / fast | convert bench, `signoff sim` at each corner | missed at slow |
+| function_mismatch, 5 samples | <= 1 LSB | not run before CI | tt | convert bench in CI | open |
+| memory, input alternating +-0.6 FS (DR-1) | <= 1 LSB | 0 LSB | tt | alternate bench (`make alternate`) | met (schematic) |
+| stability_dm | >= 60 deg | 67.9 / 68.4 / 66.7 deg | tt / slow / fast | loop bench | met (schematic) |
+| stability_cm | >= 45 deg | 53.9 / 52.6 / 56.2 deg | tt / slow / fast | loop bench | met (schematic) |
+| OTA gain at rest and at +-0.25 V a side (target) | >= 50 dB slow, >= 46 dB fast | 61.8, 59.4 / 61.2, 59.5 / 58.7, 50.4 dB | slow / tt / fast | loop bench | met (schematic) |
+| startup | <= 0.5 us | 0.036 / 0.014 / 0.012 us | slow / tt / fast | startup bench | met (schematic) |
+| pd_current, EN low, CLK running | <= 10 uA | 2.54 uA | fast | pd bench | met on the schematic without the retained logic, which is not built |
+| power, b = 7, near-Nyquist sine | <= 3.2 mW | 0.516 mW (0.484 supply, 0.032 references) | tt | power bench (`make power`) | met (schematic) |
+| residue | <= 0.25 % | not measured: the slower-clock run stops with a simulator error at slow | slow | residue bench | open |
+| static, wake, agreement | | not in CI for its run time (`make static`) | | | open |
+| sndr, logic and flow rows | | not built | | | open |
 
-Block figures from the block benches, schematic, at tt unless stated: OTA unity-gain frequency
-with the stage-1 load at b = 7 is 277 MHz (236 MHz at slow); comparator decision at 1 mV
-overdrive 0.50 ns (0.97 ns at slow, `benches/comparator.sp`); sampling-switch distortion
-at 4.88 MHz, -1 dBFS, -105 dB THD at tt and fast (`make bootsw`; a run at reltol = 1e-4 gave
--95 dB, so the bench's tolerance limits it, and the slow corner stops with a simulator
-error).
+Inputs 0.55 V beyond either end of the range read codes 2 and 253 (alternate bench, tt), and
+at the design gains codes 0, 1, 254 and 255 are never produced (see Status). The stage-1 gain
+fitted in the converter reads 4.08 at tt on the previous OTA and 4.00 at slow on this one,
+against Cs/Cf = 4.2 (residue bench read before P1E falls).
 
 ## Status
 
-The converter works on transistors at typical, but it does not yet meet the specification,
-and `signoff run` ends in SIGNOFF OPEN: every failing row is listed in `signoff/pending` with
-its figure and reason.
+The converter meets function_tt in CI: every one of the 16 levels reads its own code at the
+typical corner. It does not yet meet the specification, and `signoff run` ends in SIGNOFF
+OPEN, with every failing row listed in `signoff/pending` with its figure and reason.
 
-- **Whole-converter run time.** A transient of the whole converter (about 2,000 PSP devices
-  at a 320 MHz clock) costs several minutes of CPU a conversion, so the convert and power
-  benches take about an hour a run and the eight convert runs of the function rows (three
-  corners and five mismatch samples) do not fit the CI time. They run as make targets
-  (`make convert`, `make power`, `make residue`, `make static`, `make alternate`) and their
-  rows stay open. `doc/runtimes.md` records the run times.
-- **Code error.** See the function_tt row above and `doc/failures.md`: both stage gains read
-  about 9 % low in the converter, and the flash's kickback compresses large stage-2 residues.
+- **Slow corner.** At slow the flash saturates with the sign of the stage-2 digit in most
+  conversions (8 LSB), as if stage 2 sampled about zero in place of the stage-1 residue.
+  The cause is open.
+- **Run time.** The whole converter costs about 1.15 s of CPU per simulated ns at tt against a
+  target of 0.5 (`doc/runtimes.md`). The convert, power, residue and alternating benches run
+  in CI; the static bench does not fit and runs as `make static`.
+- **End codes.** With stage gains above 4 the flash runs out before full scale, and with
+  G1 G2 below 16 mid-range codes are skipped, so not every code is produced over the
+  search's landings (`doc/design_review.rst`, R-6).
 - **Not built yet.** The model's search, SNDR and agreement; the start-up logic with its bench
   and flow; the layout of `otacore`; the datasheet. The start-up calibration they implement is
   described in `doc/calibration.md`.
@@ -139,10 +153,14 @@ with venv, make, and `signoff`, the sign-off command installed on these machines
 judges every bench against the locked limits of the specification; only a run whose last line
 is `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failure is on the pending list).
 
-Run the converter at the typical corner on its default input (16 DC levels) and print its
-codes (well over an hour):
+Convert four DC levels (codes 40, 100, 160 and 220) at the typical corner and print their
+codes, in about a quarter of an hour:
 
-    make convert
+    make quick
+
+The 16-level convert bench of the function rows runs at tt with `make convert` (two runs
+side by side, about half an hour), and the static bench with its 64 levels and wake run at
+every corner with `make static` (about 200 core-minutes a corner).
 
 Run the tests and the whole sign-off (the command CI runs):
 

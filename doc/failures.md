@@ -30,6 +30,35 @@ schematic simulations at the corner named.
   sink widths were trimmed by simulation at tt; the remaining spread over corners shows as the
   +-10 mV common-mode error listed as open.
 
+- **Gain lost at the low output swing.** With the output at 0.30 V the folding node (0.23 V at
+  tt, 0.30 V at fast) left the NMOS cascode almost no drain-source voltage: 37.9 dB at
+  +-0.25 V a side at tt (loop bench DC sweep). Each folding node is now held by a boost
+  amplifier at a reference VFR about 0.1 V lower, and the cascodes were widened for a lower
+  gate-source voltage.
+- **A0 capped near 50 dB by the NMOS side.** The NMOS cascode's gm ro was about 23, and the
+  sink and control devices put about 56 uS on each folding node, so the NMOS side gave about
+  0.33 MOhm against 4.3 MOhm on the PMOS side. The cascode gain boost fixed it (61.2 dB at tt).
+- **First boost cut gave only about 4.5 times.** The boost input pair had 0.10 V of
+  drain-source voltage, because its source-gate voltage was barely above the cascode's
+  gate-source voltage. Wider cascodes, a 0.18 um boost pair and 2 um mirrors give a boost of
+  about 14.
+- **Loop bench plots.** DC sweeps placed between the AC runs renamed the AC plots, a `foreach`
+  variable followed by `_` was read as a longer name, and measures from earlier sweeps were not
+  visible from the last plot. The sweeps now run after every AC run, unrolled, and each measure
+  is kept in a `set` variable.
+
+- **Common-mode offset after the gain boost.** The output common mode sat 8.6, 1.8 and 13.6 mV
+  above VCM at tt, slow and fast (loop bench). The CMFB reference's replica control device was a
+  narrower finger with its drain at 0.21 V, while the folding nodes now sit at 0.08 to 0.17 V.
+  The replica is now one finger of the control device's width, with a cascode that sets its
+  drain near the folding node (3.8 mV worst).
+- **Loop bench with the real loads never finishes.** No operating point charges the boost
+  capacitors of the on-state bootstrapped switches, and the bistable comparators of the flash
+  stall gmin stepping. The loop bench keeps its lumped loads for now; the real-load deck is
+  not committed.
+- **Stage bench post-processing.** ngspice has no `sum()` for vectors, and a failed `let` lost
+  the fit. The bench uses `mean()`.
+
 ## Comparators and ladder
 
 - **Decision repeated at 0.5 mV.** A NAND latch fed straight from the StrongARM nodes loaded
@@ -41,6 +70,15 @@ schematic simulations at the corner named.
   29 fF of input capacitance; kickback pulled the taps down by 70 mV and gave 26 threshold
   errors at tt. The pairs are now 2/0.35 um and the tap capacitors 1.35 pF. The remaining
   errors on the OTA-output node and the 10 mV sigma are listed as open.
+- **Switched-capacitor flash not taken.** A flash that stores each tap pair on 40 fF input
+  capacitors in the gaps, so that its thresholds no longer follow the output common mode, was
+  drawn with the stage-2 sub-ADC sharing six of its comparators. Its outer thresholds were
+  still more than 8 mV off at tt and slow (the top plates were reset while the bottom plates
+  were still moving), its estimated offset sigma was 6.5 mV, and it added 92 devices and 30
+  capacitors. It was not taken into the converter; the separate-pair comparators stay.
+- **Ratioed latch could not be written.** A 0.3/0.5 um keeper held against a 0.5 um
+  transmission gate, so a decision latch stayed at 1 at slow. The keeper must be much weaker
+  than the gate (0.15/1 um against 1 um).
 - **Comparator bench steps.** `tran 10p` forced a 10 ps step (runs over 8 minutes); `>` in a
   control block is redirection (use `gt`); `max(a, b)` of two scalars is not their maximum.
 
@@ -65,6 +103,19 @@ schematic simulations at the corner named.
   complement now comes from an inverter (0.03 uA at tt).
 - **CR never rose.** An internal net `cr` was the port `CR`, since SPICE names ignore case, and
   shorted an inverter onto the output. The net was renamed.
+
+- **Dynamic-flop reset fought the running clock.** In the synchronous redraw the pin clock ran
+  about 1.5 ticks before the release, and each slave's single reset device fought the slave's
+  pass gate, so the count toggled while in reset and the converter stopped with "timestep too
+  small" at 53.6 ns (gear, reltol 1e-4 and 1e-3). The counter clock is now gated by the
+  release, so it stays parked low until then.
+- **Release flop lost its state inside one long step.** With a sine bench clock a 0.2 ns step
+  spanned a clock edge, the release flop's master flipped inside that step, and the run stopped
+  at 47 ns. Every stop seen with the sine clock fell on a clock edge inside a step that began
+  before it. The benches keep the 100 ps pulse clock, whose breakpoints put the edges at step
+  starts.
+- **CR would have stayed high while parked.** The counter parks at 7, so its bit 0 is high in
+  reset. CR now takes the bit's complement, and the bench's parked-level check shows CR low.
 
 ## Sampling switch bench
 
@@ -95,6 +146,18 @@ schematic simulations at the corner named.
   asks for about 20 ticks after the bias has started). A rerun with that change, the redrawn
   clock generator and reltol = 1e-4 read the same four codes, so the refresh was not the
   cause. Open.
+  A later converter run at tt (residue read 0.1 ns before P1E falls, first OTA) fitted the
+  stage-1 gain at 4.08, 2.9 % low, with an in-circuit OTA gain of 334 (50.5 dB, as in the loop
+  bench) and a feedback factor near 1/11: the 9 % was not seen again, and the loss was the
+  OTA's input capacitance. The gain-boosted OTA with half that capacitance holds every code at
+  tt (convert bench).
+- **First conversion after enable.** The sample taken at the end of the first conversion read
+  4 LSB high at tt, while the next conversions read their own codes. The level benches now
+  convert one mid-scale warm-up conversion first, and the README names the first valid code.
+- **Slow corner: stage 2 reads about zero.** The convert bench at slow reads up to 8 LSB off.
+  The flash saturates with the sign of d2 in most conversions, as if stage 2 had sampled about
+  zero in place of the stage-1 residue, and the stage-1 gain reads 4.00 (residue bench, bench
+  clock). Open.
 - **Flash compression by kickback.** In the same run the differential OTA output moved about
   30 mV toward zero within 0.3 ns of the flash clock rising (15 comparators deciding on one
   node), and the flash read up to two steps toward mid-scale at large stage-2 residues. Open.
@@ -106,4 +169,9 @@ schematic simulations at the corner named.
   times the run time. A converter run with the redrawn clock generator still stopped at
   346 ns with chgtol = 1e-16, reltol = 2e-3 and trtol = 20, so the benches now use the kit's
   remedy, method = gear with reltol = 1e-4, which ran a 6-conversion converter deck through.
-  The cause is open.
+  The cause is open. With the synchronous clock generator, trap with reltol 1e-3, abstol 1e-9,
+  vntol 1e-5 and klu ran 300 ns at every corner, but a convert run at tt stopped at 593.6 ns
+  with those options and with itl4 = 100, and gear with reltol 1e-3 at 93 ns. Adding
+  cshunt = 1e-17 (0.01 fF on every node) carried the same deck through, and every converter
+  bench now uses it. The slower-clock run of the residue bench still stops 14 ns after
+  power-up at slow.

@@ -1,38 +1,73 @@
 # Run times
 
-Bench run times at the typical corner, on an 8-core machine of this project, each ngspice run
-on one thread. Runs made while other simulations shared the machine are marked as loaded.
-The simulator options are those of `signoff/blapipe.toml` (method = gear, reltol = 1e-4)
-where the note says reltol = 1e-4; the other runs used reltol = 2e-3, trtol = 20 and
-chgtol = 1e-16, which proved less robust (`doc/failures.md`).
+Every ngspice run uses one thread. The machine has 8 cores, and runs made while other
+simulations shared it are marked as loaded. All figures come from schematic simulations.
 
-| bench | where it runs | simulated | run time | note |
+## Whole-converter cost
+
+The target is at most 0.5 s of CPU per simulated ns for the whole converter at tt (stretch
+0.3). It is not met. The best setting that runs through at every corner costs about 1.15 s/ns
+on an unloaded machine and 1.4 s/ns when eight runs share it, 2.3 to 2.8 times the target.
+
+Each figure below is ngspice's analysis time (`rusage all`) divided by the simulated time, on a
+development deck of the whole converter that runs 300 ns from power-up (EN rises at 40 ns) and
+converts a DC level at code 100.5, unless the row says otherwise.
+
+| circuit, clock and options | result | accepted / rejected points | iterations | load time | s/ns |
+|---|---|---|---|---|---|
+| first clock generator, 100 ps pulse, gear, reltol 1e-4 (150 ns) | runs | 30 / ns | 148 / ns | | 2.4 |
+| first clock generator, pulse, gear, reltol 1e-3 (150 ns) | runs | 14 / ns | 69 / ns | | 1.0 |
+| first clock generator, pulse, trap, reltol 1e-3, max step 0.2 ns | stopped at 146.6 ns | 1843 / 208 | 10135 | 175 s | 1.30 |
+| first clock generator, sine clock, same options | stopped at 201.5 ns | 1176 / 208 | 11266 | 180 s | 0.96 |
+| synchronous clock generator, sine clock, same options | runs, code 101 | 1996 / 496 | 17317 | 269 s | 0.97 |
+| the same at slow | runs, code 104 | 2021 / 562 | 17259 | 278 s | 1.00 |
+| the same at fast | stopped at 82.4 ns | 537 / 124 | 5133 | | |
+| synchronous clock generator, pulse, trap, reltol 1e-3, abstol 1e-9, vntol 1e-5, klu | runs, code 101 | 3940 / 777 | 20939 | 315 s | 1.15 |
+| the same at slow | runs, code 104 | 3773 / 754 | 21214 | 376 s | 1.37 |
+| the same at fast | runs, code 102 | 3859 / 730 | 19939 | 357 s | 1.30 |
+| the same, one run of the convert bench at tt, 650 ns (loaded) | stopped at 593.6 ns | | | | |
+| the same with itl4 = 100 (loaded) | stopped at 593.6 ns | 7932 / 1594 | 87736 | 1545 s | 1.43 |
+| the same with cshunt = 1e-17 (loaded) | runs 650 ns | 8707 / 1793 | 47216 | 825 s | 1.40 |
+
+The converter benches use the last setting: `.options method=trap reltol=1e-3 abstol=1e-9
+vntol=1e-5 klu cshunt=1e-17` with a 1 ns maximum step and the 100 ps pulse clock. The 0.01 fF
+that cshunt adds to every node is far below the estimated wire loads. The power-down and AC
+benches keep gear with reltol 1e-4, and klu stays out of them because it breaks `.noise`.
+
+Where the time goes: a Newton iteration costs about 17 ms for the 1,624 MOS devices of the
+converter, almost all of it in device evaluation (about 88 %), and each 3.125 ns tick needs
+about 40 time points because every clock edge starts a chain of switching events (phase
+drivers, decode logic, reference switches, 27 comparators regenerating twice a conversion).
+Looser tolerances stop with "timestep too small" at such events, which have no breakpoint. The
+synchronous clock generator took 70 devices out and put every edge on one CLK edge, and the
+sine clock halved the time points but raised the iterations per point and stopped at fast.
+The device count of the comparators (42 % of the devices) and the MDACs (27 %) is the lever
+left, and a flash with shared stage-2 comparators that was tried cost more devices than it
+saved (`doc/failures.md`).
+
+## Bench run times
+
+| bench | where it runs | simulated | CPU time | note |
 |---|---|---|---|---|
-| loop (AC, four cases) | CI | | 15 s | |
-| startup | CI | 2 transients | 144 s | |
-| pd (fast) | CI | 2 x 250 ns | within the CI run | |
-| whole CI sign-off run (loop and startup at 3 corners, pd at fast) | CI | | 6 min | loaded; the whole of .ci/run took about 7 min |
-| convert, 4 levels (development deck) | outside CI | 0.86 us, 8 conversions | 57 min | loaded; clock generator before its redraw |
-| convert, 4 levels, reltol = 1e-4 | outside CI | 0.58 us, 6 conversions | 33 min | loaded; 91,000 iterations, 18,000 time points |
-| convert, 16 levels | `make convert` | 1.78 us, 17 conversions | over 80 min, stopped unfinished | loaded; clock generator before its redraw |
-| power | `make power` | 0.75 us | 40 min | loaded; clock generator before its redraw |
+| loop (AC, eight runs, DC sweeps) | CI, 3 corners | | about 30 s a corner | |
+| startup | CI, 3 corners | 2 transients | about 2 min a corner | |
+| pd | CI, fast | 2 x 250 ns, gear 1e-4 | about 20 min | |
+| convert, two runs of 8 levels side by side | CI, 3 corners and 5 mismatch samples | 2 x 1.08 us | about 2 x 25 min a corner (loaded) | |
+| power | CI, tt | 0.75 us | 17 min (loaded) | 0.516 mW |
+| residue | CI, slow | 1.15 us, then 4.6 us at a four times slower clock | | |
+| alternate | CI, tt | 1.85 us | about 40 min (loaded) | |
+| static, eight runs of 8 levels and a wake run side by side | `make static` | 8 x 1.08 us and 1.9 us a corner | about 200 min a corner | too long for CI |
+| quick, 4 levels | `make quick` | 0.68 us | about 13 min | |
 | bootsw | `make bootsw` | 256 samples | 7 min | bootsw and mdac only |
-| comparator | outside the sign-off configurations | | 4 min 53 s | sub-ADCs, flash and ladder |
-| clkgen | outside the sign-off configurations | 1.25 us | 28 min | clock generator before its redraw |
-| clock generator alone, 260 ns, reltol = 1e-4 | development deck | 260 ns | 575 s before the redraw, 245 s after | 966 and 480 devices |
-
-## Where the time goes
-
-A whole-converter Newton iteration costs about 25 ms of device evaluation for about 2,200 PSP
-devices (the matrix factor and solve take under a tenth of that), and the 320 MHz clock gives
-about 15 time points and 70 iterations a nanosecond at reltol = 2e-3, and 31 time points and
-160 iterations a nanosecond at reltol = 1e-4. The clock generator sets most of
-the time points and was half of the devices before its redraw.
 
 ## The CI total
 
-The plan budgets 180 core-minutes for CI on 8 cores. At about an hour a whole-converter run,
-the function rows alone (three corners and five mismatch samples) would take about 8
-core-hours, and the static bench (five runs at each of three corners) about 15 more. CI
-therefore runs only the loop, startup and pd benches (about 6 minutes), and the
-whole-converter benches are make targets until a run costs well under ten minutes.
+The plan budgets 180 core-minutes. At the cost above, the whole-converter benches in CI take
+about 500 core-minutes: 8 convert sets of about 45 core-minutes, the residue, alternating and
+power runs, and the planted fault's rerun of the convert bench at tt. The static bench would
+add about 600 core-minutes at its three corners and take CI well past 100 minutes, so it runs
+as `make static` and its rows stay on the pending list.
+
+The CI run of this configuration, started from a clean clone on 8 cores, is recorded below
+once it has run. The planted fault of the function rows is not entered yet, because its
+reruns of the convert bench come after every other check and would take CI past 100 minutes.
