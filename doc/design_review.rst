@@ -29,8 +29,9 @@ run does not exist yet or does not pass, and the item is on the pending list
        starting state.
      - Converter run with the input alternating +-0.6 FS between conversions, every code
        within 1 LSB of its steady DC code (``make alternate``). Model SNDR with the term.
-     - circuit met on the schematic: the alternating run (CI, tt) holds every alternating code
-       on its steady code (0 LSB); the model term is not built, so open
+     - open: an earlier alternating run at tt held every alternating code on its steady code
+       (0 LSB); in CI the run stops with "timestep too small" at 1.198 us; the model term is
+       not built
    * - DR-2
      - With Cs/Cf = 4 the flash step is 1.12 output LSB at the stop gains and the floor to 8
        bits re-quantises (44.9 to 48.7 dB noise-free).

@@ -100,32 +100,32 @@ mid-scale warm-up conversion before their levels.
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and name the run that made them.
-`signoff run signoff/blapipe.toml` is the CI run; `signoff sim` runs one of its benches at one
-corner, as the make targets do. Every row below was run in the configuration of this release,
-with the simulator options of `doc/runtimes.md`. Tables per corner are written to
-`build/signoff/blapipe/spec/table.md` by each run.
+Figures come from the schematic (no block is drawn yet). The table gives the figures of the
+CI run of this release (`signoff run signoff/blapipe.toml` on a clean clone, 80 minutes on
+8 cores) unless its run column names another; `signoff sim` runs one bench at one corner, as
+the make targets do. Tables per corner are written to `build/signoff/blapipe/spec/table.md`
+by each run.
 
 | row | limit | result | corner | run | status |
 |---|---|---|---|---|---|
-| function_tt, code error over 16 levels | <= 1 LSB | 0 LSB | tt | convert bench (`make convert`) | met (schematic) |
-| function, every corner | <= 1 LSB | 0 / 8 / 1 LSB | tt / slow / fast | convert bench, `signoff sim` at each corner | missed at slow |
-| function_mismatch, 5 samples | <= 1 LSB | not run before CI | tt | convert bench in CI | open |
-| memory, input alternating +-0.6 FS (DR-1) | <= 1 LSB | 0 LSB | tt | alternate bench (`make alternate`) | met (schematic) |
+| function_tt, code error over 16 levels | <= 1 LSB | 0 LSB | tt | convert bench | met (schematic) |
+| function, every corner | <= 1 LSB | 0 / 8 / 1 LSB | tt / slow / fast | convert bench | missed at slow |
+| function_mismatch, 5 samples, offset removed | <= 1 LSB | 0.69, 0.94, 0, 0 LSB; sample 5 stops with a simulator error | tt | convert bench | open |
+| memory, input alternating +-0.6 FS (DR-1) | <= 1 LSB | stops with a simulator error at 1.198 us; 0 LSB in an earlier `signoff sim` run without cshunt and with a longer sequence | tt | alternate bench | open |
 | stability_dm | >= 60 deg | 67.9 / 68.4 / 66.7 deg | tt / slow / fast | loop bench | met (schematic) |
 | stability_cm | >= 45 deg | 53.9 / 52.6 / 56.2 deg | tt / slow / fast | loop bench | met (schematic) |
 | OTA gain at rest and at +-0.25 V a side (target) | >= 50 dB slow, >= 46 dB fast | 61.8, 59.4 / 61.2, 59.5 / 58.7, 50.4 dB | slow / tt / fast | loop bench | met (schematic) |
 | startup | <= 0.5 us | 0.036 / 0.014 / 0.012 us | slow / tt / fast | startup bench | met (schematic) |
-| pd_current, EN low, CLK running | <= 10 uA | 2.54 uA | fast | pd bench | met on the schematic without the retained logic, which is not built |
-| power, b = 7, near-Nyquist sine | <= 3.2 mW | 0.516 mW (0.484 supply, 0.032 references) | tt | power bench (`make power`) | met (schematic) |
-| residue | <= 0.25 % | not measured: the slower-clock run stops with a simulator error at slow | slow | residue bench | open |
+| pd_current, EN low, CLK running | <= 10 uA | 2.32 uA | fast | pd bench | met on the schematic without the retained logic, which is not built |
+| power, b = 7, near-Nyquist sine | <= 3.2 mW | 0.516 mW (0.484 supply, 0.032 references) | tt | power bench | met (schematic) |
+| residue | <= 0.25 % | not measured: the slower-clock run stops with a simulator error at 14 ns | slow | residue bench | open |
 | static, wake, agreement | | not in CI for its run time (`make static`) | | | open |
 | sndr, logic and flow rows | | not built | | | open |
 
-Inputs 0.55 V beyond either end of the range read codes 2 and 253 (alternate bench, tt), and
-at the design gains codes 0, 1, 254 and 255 are never produced (see Status). The stage-1 gain
-fitted in the converter reads 4.08 at tt on the previous OTA and 4.00 at slow on this one,
-against Cs/Cf = 4.2 (residue bench read before P1E falls).
+Inputs 0.55 V beyond either end of the range read codes 2 and 253 (alternate bench at tt, the
+earlier run), and at the design gains codes 0, 1, 254 and 255 are never produced (see Status).
+The stage-1 gain fitted to the residue before P1E falls reads 4.00 at slow (residue bench,
+bench-clock run in CI) against Cs/Cf = 4.2, and read 4.08 at tt on the previous OTA.
 
 ## Status
 
@@ -136,9 +136,11 @@ OPEN, with every failing row listed in `signoff/pending` with its figure and rea
 - **Slow corner.** At slow the flash saturates with the sign of the stage-2 digit in most
   conversions (8 LSB), as if stage 2 sampled about zero in place of the stage-1 residue.
   The cause is open.
-- **Run time.** The whole converter costs about 1.15 s of CPU per simulated ns at tt against a
-  target of 0.5 (`doc/runtimes.md`). The convert, power, residue and alternating benches run
-  in CI; the static bench does not fit and runs as `make static`.
+- **Run time and simulator stops.** The whole converter costs about 1.15 s of CPU per
+  simulated ns at tt against a target of 0.5 (`doc/runtimes.md`). The convert, power, residue
+  and alternating benches run in CI; the static bench does not fit and runs as `make static`.
+  Three runs of CI still stop with "timestep too small" (one mismatch sample, the alternating
+  run and the slower-clock residue run).
 - **End codes.** With stage gains above 4 the flash runs out before full scale, and with
   G1 G2 below 16 mid-range codes are skipped, so not every code is produced over the
   search's landings (`doc/design_review.rst`, R-6).

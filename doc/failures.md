@@ -173,5 +173,6 @@ schematic simulations at the corner named.
   vntol 1e-5 and klu ran 300 ns at every corner, but a convert run at tt stopped at 593.6 ns
   with those options and with itl4 = 100, and gear with reltol 1e-3 at 93 ns. Adding
   cshunt = 1e-17 (0.01 fF on every node) carried the same deck through, and every converter
-  bench now uses it. The slower-clock run of the residue bench still stops 14 ns after
-  power-up at slow.
+  bench now uses it. In the CI run three runs still stopped: the slower-clock residue run 14 ns
+  after power-up at slow, the fifth mismatch sample of the convert bench at 398 ns, and the
+  alternating run at 1.198 us. Open.

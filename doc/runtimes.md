@@ -51,11 +51,11 @@ saved (`doc/failures.md`).
 |---|---|---|---|---|
 | loop (AC, eight runs, DC sweeps) | CI, 3 corners | | about 30 s a corner | |
 | startup | CI, 3 corners | 2 transients | about 2 min a corner | |
-| pd | CI, fast | 2 x 250 ns, gear 1e-4 | about 20 min | |
+| pd | CI, fast | 2 x 250 ns, gear 1e-4 | about 20 min | 2.32 uA |
 | convert, two runs of 8 levels side by side | CI, 3 corners and 5 mismatch samples | 2 x 1.08 us | about 2 x 25 min a corner (loaded) | |
 | power | CI, tt | 0.75 us | 17 min (loaded) | 0.516 mW |
-| residue | CI, slow | 1.15 us, then 4.6 us at a four times slower clock | | |
-| alternate | CI, tt | 1.85 us | about 40 min (loaded) | |
+| residue | CI, slow | 1.15 us, and 4.6 us at a four times slower clock side by side | about 45 min (loaded) | the slower run stops at 14 ns |
+| alternate | CI, tt | 1.55 us | about 30 min (loaded) | stopped at 1.198 us in CI |
 | static, eight runs of 8 levels and a wake run side by side | `make static` | 8 x 1.08 us and 1.9 us a corner | about 200 min a corner | too long for CI |
 | quick, 4 levels | `make quick` | 0.68 us | about 13 min | |
 | bootsw | `make bootsw` | 256 samples | 7 min | bootsw and mdac only |
@@ -68,6 +68,8 @@ power runs, and the planted fault's rerun of the convert bench at tt. The static
 add about 600 core-minutes at its three corners and take CI well past 100 minutes, so it runs
 as `make static` and its rows stay on the pending list.
 
-The CI run of this configuration, started from a clean clone on 8 cores, is recorded below
-once it has run. The planted fault of the function rows is not entered yet, because its
+The whole of `.ci/run` on a clean clone with an empty HOME took 80 minutes on 8 cores (19:12
+to 20:32), against the 60-minute limit and the 30-minute aim: the convert sets took about 45
+minutes of wall time each with up to 15 ngspice runs sharing the cores, and the alternating
+run, queued last, ran from about minute 50 to minute 80. The planted fault of the function rows is not entered yet, because its
 reruns of the convert bench come after every other check and would take CI past 100 minutes.
