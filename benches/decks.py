@@ -3,7 +3,6 @@ import sys
 from pathlib import Path
 
 from benches import convert_post
-from benches.convert_post import COLUMNS
 from model.recombine import VR
 
 TICK = 3.125e-9
@@ -69,10 +68,10 @@ def transient(stop):
 
 def capture(count, stop, decisions="decisions.txt"):
     """Analysis from zero, and the decisions at each of the first count CKO edges written to a file."""
-    bits = COLUMNS[4:]
+    bits = convert_post.COLUMNS[4:]
     lines = [".save v(cko) v(srcp) v(srcn) v(pvdd) v(xdut.outp) v(xdut.outn)", ".save " + " ".join(f"v({name})" for name in bits),
              OPTIONS, transient(stop), ".control", "run", "echo figures from the schematic of every block",
-             "let half = v(pvdd)[0] / 2", f"let tick = {TICK * 1e9:g}n", f"echo \"{' '.join(COLUMNS)}\" > {decisions}",
+             "let half = v(pvdd)[0] / 2", f"let tick = {TICK * 1e9:g}n", f"echo \"{' '.join(convert_post.COLUMNS)}\" > {decisions}",
              "let k = 1", f"while k <= {count}", "  meas tran tcko when v(cko)=$&half rise=$&k",
              "  let tsample = tcko - 8.5 * tick", "  let tread = tcko + 0.3n",
              "  meas tran vinp find v(srcp) at=$&tsample", "  meas tran vinn find v(srcn) at=$&tsample",
@@ -127,7 +126,7 @@ def residue_body(clock):
     """Sources, analysis and residue reads of one residue run, its tick clock times the bench's."""
     steps = [(0, differential(WARM_LEVEL))]
     steps += [(3 + (RESIDUE_WARM + index) * 32 + CHANGE_TICK, differential(code)) for index, code in enumerate(RESIDUE_LEVELS)]
-    lines = [f".param tick={3.125 * clock:g}n", "", "* input steps at tick 7 of each conversion, in ticks so that they follow the clock"]
+    lines = [f".param tick={TICK * clock * 1e9:g}n", "", "* input steps at tick 7 of each conversion, in ticks so that they follow the clock"]
     lines += pwl("srcp", "srcp", steps, 1, in_ticks) + pwl("srcn", "srcn", steps, -1, in_ticks)
     falls = RESIDUE_WARM + len(RESIDUE_LEVELS) + 1
     stop = FIRST_TICK + falls * PERIOD + 5e-9
