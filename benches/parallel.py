@@ -9,7 +9,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["cells/subadc.spice", "cells/flash.spice", "cells/blapipe.spice"]
-CELLS = ["bootsw", "mdac", "share", "otacore", "strongarm", "ladder", "clkgen"]
 ERRORS = ("Error", "ERROR", "Timestep too small", "simulation(s) aborted", "failed!")
 
 
