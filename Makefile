@@ -6,7 +6,7 @@ CONFIG := signoff/blapipe.toml
 SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 LONG := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml
 
-.PHONY: setup tables test pytest signoff quick convert power alternate static residue bootsw clean
+.PHONY: setup tables test pytest signoff quick convert power alternate static residue bootsw comparator_cm loop_loads clean
 
 setup: $(VENV)/ready
 
@@ -47,6 +47,12 @@ residue: setup
 
 bootsw: setup
 	$(LONG) bootsw --samples 0
+
+comparator_cm: setup
+	$(LONG) comparator_cm --samples 0
+
+loop_loads: setup
+	$(LONG) loop_loads --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -3,11 +3,9 @@
 Every code of the alternating part must lie within 1 LSB of the code that the same level gives
 when it is held for several conversions.
 """
-import os
 import sys
-from pathlib import Path
 
-from benches import convert_post, decks
+from benches import convert_post, decks, parallel
 
 HIGH, LOW = 204, 51
 HOLD = 2
@@ -15,12 +13,9 @@ ALTERNATE = 6
 LEVELS = [HIGH] * HOLD + [LOW] * HOLD + [HIGH, LOW] * (ALTERNATE // 2)
 
 
-def deck():
-    lines = ["blapipe memory run: input alternating +-0.6 FS, then beyond both ends, b = 7, D = 0",
-             "* written by python3 -m benches.alternate deck; edit the generator, not this file",
-             ".include benches/pins.inc", ""]
-    beyond = [-convert_post.OVER_RANGE, convert_post.OVER_RANGE]
-    return "\n".join(lines + decks.body(LEVELS, beyond=beyond) + [".end"]) + "\n"
+def bodies():
+    """The alternating run, and a short run with the inputs beyond both ends of the range."""
+    return {"alternating": decks.body(LEVELS), "beyond": decks.body([], beyond=[-convert_post.OVER_RANGE, convert_post.OVER_RANGE])}
 
 
 def judge(samples):
@@ -44,22 +39,35 @@ def judge(samples):
     return worst
 
 
-def main(argv):
-    if argv[1:] == ["deck"]:
-        path = Path(__file__).resolve().parent.parent / "benches" / "alternate.sp"
-        path.write_text(deck())
-        print(f"alternate: {path} written")
-        return 0
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def main():
+    files = parallel.bench_files("alternate")
+    if files is None:
+        return 2
+    header, netlist, folder = files
+    jobs = {name: parallel.deck(f"blapipe memory run: {name}", header, netlist, body) for name, body in bodies().items()}
+    failed = parallel.run_all(folder, jobs, "alternate")
+    if any(line.startswith("alternating:") for line in failed):
+        print("alternate: simulation failed: " + " | ".join(failed), file=sys.stderr)
+        return 1
+
     try:
-        rows = convert_post.read(folder / "decisions.txt")
+        rows = convert_post.read(folder / "alternating" / "decisions.txt")
         samples = [(now[2], got) for now, (_, got) in zip(rows[:-1], convert_post.sample_codes(rows))]
         worst = judge(samples)
-        low, high = convert_post.over_range(rows)
     except ValueError as error:
         print(f"alternate: {error}", file=sys.stderr)
         return 1
+    print("alternate: figures from the schematic of every block, bias code 7, duty code 0, design gains")
     print(f"memory_lsb = {worst}")
+
+    # Report the inputs beyond the ends, which no row judges, or why they are missing.
+    try:
+        if failed:
+            raise ValueError("simulation failed: " + " | ".join(failed))
+        low, high = convert_post.over_range(convert_post.read(folder / "beyond" / "decisions.txt"))
+    except ValueError as error:
+        print(f"alternate: no codes beyond the ends of the range: {error}")
+        return 0
     print(f"inputs beyond the ends read {low} and {high}")
     print(f"overrange_low_code = {low}")
     print(f"overrange_high_code = {high}")
@@ -67,4 +75,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

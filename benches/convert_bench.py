@@ -1,6 +1,5 @@
 """Convert bench: 16 DC levels at code centres in two converter runs side by side."""
 import sys
-from pathlib import Path
 
 from benches import convert_post, decks, parallel
 
@@ -19,18 +18,14 @@ def read_outputs(path):
 
 
 def main():
-    try:
-        header, netlist, folder = parallel.signoff_files()
-    except RuntimeError as error:
-        print(f"convert: {error}", file=sys.stderr)
+    files = parallel.bench_files("convert")
+    if files is None:
         return 2
-    folder = Path(folder)
+    header, netlist, folder = files
     groups = [decks.CONVERT_LEVELS[index::RUNS] for index in range(RUNS)]
     jobs = {f"levels{index + 1}": parallel.deck(f"blapipe convert, run {index + 1}", header, netlist, decks.body(codes))
             for index, codes in enumerate(groups)}
-    failed = parallel.run_all(folder, jobs, "convert")
-    if failed:
-        print("convert: simulation failed: " + " | ".join(failed), file=sys.stderr)
+    if not parallel.simulate(folder, jobs, "convert"):
         return 1
 
     found, marginal, outputs = [], 0, []

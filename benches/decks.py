@@ -39,11 +39,6 @@ def in_ns(time, edge):
     return f"{time * 1e9 + 0.1 * edge:.3f}n"
 
 
-def in_ticks(tick, edge):
-    """A step time in clock ticks after EN, and its end 100 ps later, following the param tick."""
-    return f"{{{ENABLE * 1e9:g}n+{tick}*tick{'+100p' if edge else ''}}}"
-
-
 def pwl(name, node, steps, sign, stamp=in_ns):
     """One side of the differential input: sign * level / 2 about vcm, with 100 ps steps."""
     lines = [f"v{name} {node} 0 pwl(0 {{vcm{sign * steps[0][1] / 2:+.7f}}}"]
@@ -102,12 +97,40 @@ def body(levels, warm=WARM, beyond=()):
 RESIDUE_LEVELS = [52, 76, 84, 108, 116, 140, 148, 172]
 RESIDUE_WARM = 2
 SLOWER = 4
+SLOWER_RUNS = 2
+ENABLE_TICKS = ENABLE / TICK
+SWITCH_TICK = 16 + 32 * RESIDUE_WARM
 
 
-def residue_reads(clock):
+def clock_time(tick, clock):
+    """Time of a point tick bench ticks after zero, on a clock that runs clock times slower from SWITCH_TICK on."""
+    if tick <= SWITCH_TICK or clock == 1:
+        return tick * TICK
+    return (SWITCH_TICK + (tick - SWITCH_TICK) * clock) * TICK
+
+
+def clock_source(stop, clock):
+    """The bench clock as PWL corners: 100 ps edges, high for the first half of each tick.
+
+    The warm-up conversions run at the bench tick and the clock slows at the start of the
+    conversion in which the first level is applied.
+    """
+    corners = []
+    tick = 0
+    while clock_time(tick, clock) < stop:
+        start, length = clock_time(tick, clock), clock_time(tick + 1, clock) - clock_time(tick, clock)
+        corners += [(start, "0"), (start + 100e-12, "{clkhigh}"), (start + length / 2, "{clkhigh}"),
+                    (start + length / 2 + 100e-12, "0")]
+        tick += 1
+    lines = ["vclk clks 0 pwl("]
+    lines += [f"+ {time * 1e9:.4f}n {value}" for time, value in corners]
+    return lines + ["+ )"]
+
+
+def residue_reads(clock, count):
     """Control lines that append, for each level, the residue just before P1E falls and at P1's fall."""
     lines = [f"let tick = {TICK * clock * 1e9:g}n", "let half = v(pvdd)[0] / 2", "let k = 0",
-             f"while k < {len(RESIDUE_LEVELS)}", f"  let fall = k + {RESIDUE_WARM + 2}",
+             f"while k < {count}", f"  let fall = k + {RESIDUE_WARM + 2}",
              "  meas tran tearly when v(xdut.p1e)=$&half fall=$&fall",
              "  meas tran tlate when v(xdut.p1)=$&half fall=$&fall",
              "  let tread = tearly - 0.1n", "  let tsample = tlate - 16 * tick",
@@ -122,20 +145,24 @@ def residue_reads(clock):
     return lines
 
 
-def residue_body(clock):
-    """Sources, analysis and residue reads of one residue run, its tick clock times the bench's."""
+def residue_body(clock, levels=RESIDUE_LEVELS):
+    """Sources, analysis and residue reads of one residue run; a slower clock replaces the pins' clock."""
+    def stamp(tick, edge):
+        return f"{(clock_time(ENABLE_TICKS + tick, clock) + 0.1e-9 * edge) * 1e9:.4f}n"
+
     steps = [(0, differential(WARM_LEVEL))]
-    steps += [(3 + (RESIDUE_WARM + index) * 32 + CHANGE_TICK, differential(code)) for index, code in enumerate(RESIDUE_LEVELS)]
-    lines = [f".param tick={TICK * clock * 1e9:g}n", "", "* input steps at tick 7 of each conversion, in ticks so that they follow the clock"]
-    lines += pwl("srcp", "srcp", steps, 1, in_ticks) + pwl("srcn", "srcn", steps, -1, in_ticks)
-    falls = RESIDUE_WARM + len(RESIDUE_LEVELS) + 1
-    stop = FIRST_TICK + falls * PERIOD + 5e-9
+    steps += [(3 + (RESIDUE_WARM + index) * 32 + CHANGE_TICK, differential(code)) for index, code in enumerate(levels)]
+    falls = RESIDUE_WARM + len(levels) + 1
+    stop = clock_time(ENABLE_TICKS + 3 + falls * 32, clock) + 5e-9
+    lines = clock_source(stop, clock) if clock != 1 else []
+    lines += ["", "* input steps at tick 7 of each conversion"]
+    lines += pwl("srcp", "srcp", steps, 1, stamp) + pwl("srcn", "srcn", steps, -1, stamp)
     bits = " ".join(f"v(t1_{index})" for index in range(1, 7))
     header = " ".join(["clock", "vin"] + [f"t1_{index}" for index in range(1, 7)] + ["early", "late"])
     lines += ["", f".save v(xdut.p1) v(xdut.p1e) v(xdut.outp) v(xdut.outn) v(srcp) v(srcn) v(pvdd) {bits}",
-              OPTIONS, transient(stop * clock), ".control", "run", "echo figures from the schematic of every block",
+              OPTIONS, transient(stop), ".control", "run", "echo figures from the schematic of every block",
               f"echo \"{header}\" > residue.txt"]
-    return lines + residue_reads(clock) + [".endc"]
+    return lines + residue_reads(clock, len(levels)) + [".endc"]
 
 
 def quick_deck():

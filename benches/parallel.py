@@ -5,6 +5,8 @@ converter's parent cells, and runs ngspice on each in a folder of its own under 
 """
 import os
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +22,24 @@ def signoff_files():
         raise RuntimeError(f"{missing} is not set; run it through signoff") from None
 
 
+def bench_files(bench):
+    """Header, netlist and run folder of a command bench, or None once the missing one is reported."""
+    try:
+        header, netlist, folder = signoff_files()
+    except RuntimeError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return None
+    return header, netlist, Path(folder)
+
+
+def simulate(folder, decks_by_name, bench):
+    """Run the decks side by side; False once the failed runs are reported."""
+    failed = run_all(folder, decks_by_name, bench)
+    if failed:
+        print(f"{bench}: simulation failed: " + " | ".join(failed), file=sys.stderr)
+    return not failed
+
+
 def pins():
     """Pin drive of the converter benches, less its includes of the parent cells."""
     lines = (ROOT / "benches" / "pins.inc").read_text().splitlines()
@@ -27,28 +47,72 @@ def pins():
 
 
 def deck(title, header, netlist, body):
+    """A converter deck; a source that body defines replaces the pins' source of that name."""
+    own = {line.split()[0].lower() for line in body if line.strip() and line[0] not in "*+."}
+    drive = [line for line in pins() if not (line.strip() and line.split()[0].lower() in own)]
     lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / parent}" for parent in PARENTS] + pins() + [""] + body + [".end"]
+    lines += [f".include {ROOT / parent}" for parent in PARENTS] + drive + [""] + body + [".end"]
     return "\n".join(lines) + "\n"
 
 
+RETRY_STEPS = ["0.7n", "0.5n"]
+POLL_SECONDS = 2
+STOPPED = "Timestep too small"
+
+
+def with_max_step(text, step):
+    """The deck with the maximum step of its transient set to step."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.lower().startswith(".tran ")]
+    if len(found) != 1:
+        raise ValueError(f"expected one .tran line, found {len(found)}")
+    words = lines[found[0]].split()
+    if len(words) != 6 or words[5].lower() != "uic":
+        raise ValueError(f"unexpected transient line: {lines[found[0]]}")
+    words[4] = step
+    lines[found[0]] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+def start(folder, name, text, bench):
+    """Write a deck into its folder and start ngspice on it."""
+    where = Path(folder) / name
+    where.mkdir(parents=True, exist_ok=True)
+    (where / "run.sp").write_text(text)
+    log = open(where / "run.log", "w")
+    print(f"{bench}: started {name}", flush=True)
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT), log
+
+
 def run_all(folder, decks_by_name, bench):
-    """Run every deck at once; the failures as text, empty when all ran through."""
-    processes = {}
-    for name, text in decks_by_name.items():
-        where = Path(folder) / name
-        where.mkdir(parents=True, exist_ok=True)
-        (where / "run.sp").write_text(text)
-        log = open(where / "run.log", "w")
-        processes[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT), log)
-        print(f"{bench}: started {name}", flush=True)
+    """Run every deck at once; the failures as text, empty when all ran through.
+
+    A run that stops with "timestep too small" is started again at once with a smaller
+    maximum step, at most twice. Such a stop is a Newton iterate that turned NaN, which a
+    different step sequence usually avoids (doc/failures.md). The stopped run's log is kept
+    beside the new one.
+    """
+    running = {name: (start(folder, name, text, bench), text, 0) for name, text in decks_by_name.items()}
     failed = []
-    for name, (process, log) in processes.items():
-        code = process.wait()
-        log.close()
-        text = (Path(folder) / name / "run.log").read_text(errors="replace")
-        bad = [line for line in text.splitlines() if any(word in line for word in ERRORS)]
-        if code or bad:
+    while running:
+        time.sleep(POLL_SECONDS)
+        for name, ((process, log), text, retries) in list(running.items()):
+            if process.poll() is None:
+                continue
+            log.close()
+            del running[name]
+            code = process.returncode
+            path = Path(folder) / name / "run.log"
+            bad = [line for line in path.read_text(errors="replace").splitlines() if any(word in line for word in ERRORS)]
+            print(f"{bench}: {name} ended with exit code {code}", flush=True)
+            if not (code or bad):
+                continue
+            if retries < len(RETRY_STEPS) and any(STOPPED in line for line in bad):
+                step = RETRY_STEPS[retries]
+                path.replace(path.with_name(f"run.stopped{retries + 1}.log"))
+                print(f"{bench}: {name} stopped with '{STOPPED}'; run again with a {step} maximum step", flush=True)
+                text = with_max_step(text, step)
+                running[name] = (start(folder, name, text, bench), text, retries + 1)
+                continue
             failed.append(f"{name}: exit {code}; {bad[:3]}")
-        print(f"{bench}: {name} ended with exit code {code}", flush=True)
     return failed

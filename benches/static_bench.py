@@ -5,7 +5,6 @@ the converter's parent cells, runs ngspice on each in a folder of its own under 
 and prints err_lsb and wake_us.
 """
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -42,20 +41,16 @@ def wake_time(samples, enable):
 
 
 def main():
-    try:
-        header, netlist, folder = parallel.signoff_files()
-    except RuntimeError as error:
-        print(f"static: {error}", file=sys.stderr)
+    files = parallel.bench_files("static")
+    if files is None:
         return 2
-    folder = Path(folder)
+    header, netlist, folder = files
     jobs = {}
     for index in range(RUNS):
         codes = STATIC_CODES[index::RUNS]
         jobs[f"levels{index + 1}"] = parallel.deck(f"blapipe static levels, run {index + 1}", header, netlist, decks.body(codes))
     jobs["wake"] = parallel.deck("blapipe wake at code 140", header, netlist, wake_body([]))
-    failed = parallel.run_all(folder, jobs, "static")
-    if failed:
-        print("static: simulation failed: " + " | ".join(failed), file=sys.stderr)
+    if not parallel.simulate(folder, jobs, "static"):
         return 1
 
     found = []

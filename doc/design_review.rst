@@ -29,9 +29,8 @@ run does not exist yet or does not pass, and the item is on the pending list
        starting state.
      - Converter run with the input alternating +-0.6 FS between conversions, every code
        within 1 LSB of its steady DC code (``make alternate``). Model SNDR with the term.
-     - open: an earlier alternating run at tt held every alternating code on its steady code
-       (0 LSB); in CI the run stops with "timestep too small" at 1.198 us; the model term is
-       not built
+     - met on the schematic at tt: every alternating code on its steady code (memory row,
+       0 LSB, alternate bench); the model term is not built
    * - DR-2
      - With Cs/Cf = 4 the flash step is 1.12 output LSB at the stop gains and the floor to 8
        bits re-quantises (44.9 to 48.7 dB noise-free).
@@ -189,17 +188,29 @@ followed. Its cases and their status:
        mode within 3.8 mV of VCM in the loop bench at every corner). A flash with input
        capacitors that store the taps in the gaps was drawn and not taken (see
        ``doc/failures.md``).
-     - Comparator bench threshold against input common mode +-50 mV at every corner.
-     - open: the comparator is unchanged and the bench does not print the common-mode
-       figures yet
+     - ``make comparator_cm``: each threshold bisected at input common modes of VCM -50,
+       -30, 0, +30 and +50 mV on the real ladder, at tt, slow and fast.
+     - open: the outer flash thresholds move 58, 60 and 48 mV for 30 mV of common mode at
+       tt, slow and fast (the stage thresholds 51, 59 and 36 mV, the inner ones 10, 17 and
+       9 mV), about 2 mV per mV, because the input devices at the 0.33 V outer taps are near
+       their threshold voltage. Four comparator variants (no input-node precharge, a
+       triode-input latch with and without a NAND latch, longer input devices) did not reach
+       10 mV without missing the 1 ns decision at slow. The converter relies on the output
+       common mode held within a few mV of VCM (loop bench, 3.8 mV worst); the convert bench
+       prints it as ``ota_output_cm_mv``
    * - R-4
      - The loop bench is optimistic: lumped 80 fF for the comparators, ideal VCMI and an
        ideal common-mode servo.
      - moderate
      - Load the loop bench with the real cells in their amplify state.
-     - Loop bench with the real loads at every corner.
-     - open: with the real cells the operating point stalls (boost capacitors of the on
-       bootstrapped switches, bistable comparators); the lumped loads stay
+     - ``make loop_loads``: the loop bench with share, both MDACs and bootstrapped
+       switches, the sub-ADC, flash and ladder, wire loads and the VCMI divider in each
+       stage configuration, AC part only.
+     - partly answered: at tt the real loads lower the crossovers by 30 to 40 % and raise
+       the margins to 76.1 deg differential and 60.5 deg common mode worst (67.9 and 53.9
+       with the lumped loads), with A0 within 0.1 dB. At slow the operating point at b = 0
+       fails every stepping method, fast was not run, and the DC swing sweeps take too long
+       with the real loads, so the CI loop bench keeps its lumped loads
    * - R-5
      - Stage 2's top plates open through PT2, but L2 waited only for P1EB, so the stage-2
        sub-ADC's kick could land before stage 2 stops sampling.

@@ -84,6 +84,32 @@ def test_residue_bench_needs_signoff(monkeypatch):
 
 def test_residue_runs_read_their_own_clock():
     from benches import decks
-    fast, slow = "\n".join(decks.residue_body(1)), "\n".join(decks.residue_body(4))
-    assert ".param tick=3.125n" in fast and ".param tick=12.5n" in slow
+    fast, slow = "\n".join(decks.residue_body(1)), "\n".join(decks.residue_body(4, [52, 76]))
+    assert "vclk" not in fast and "vclk clks 0 pwl(" in slow
+    assert "let tick = 3.125n" in fast and "let tick = 12.5n" in slow
     assert 'set row = "1 $&vin"' in fast and 'set row = "4 $&vin"' in slow
+    assert "while k < 8" in fast and "while k < 2" in slow
+
+
+def test_slower_clock_starts_with_the_first_level():
+    from benches import decks
+    assert decks.clock_time(decks.SWITCH_TICK, 4) == decks.clock_time(decks.SWITCH_TICK, 1)
+    assert decks.clock_time(decks.SWITCH_TICK + 2, 4) - decks.clock_time(decks.SWITCH_TICK, 4) == pytest.approx(8 * decks.TICK)
+    assert decks.clock_time(decks.SWITCH_TICK - 2, 4) == pytest.approx((decks.SWITCH_TICK - 2) * decks.TICK)
+    first_step = decks.ENABLE_TICKS + 3 + decks.RESIDUE_WARM * 32 + decks.CHANGE_TICK
+    assert first_step > decks.SWITCH_TICK
+
+
+def test_slower_clock_keeps_the_pin_shape():
+    from benches import decks
+    lines = decks.clock_source(20e-9, 4)
+    assert lines[1:5] == ["+ 0.0000n 0", "+ 0.1000n {clkhigh}", "+ 1.5625n {clkhigh}", "+ 1.6625n 0"]
+    assert lines[-1] == "+ )"
+
+
+def test_body_source_replaces_the_pins_source():
+    from benches import parallel
+    text = parallel.deck("t", "h", "n", ["vclk clks 0 pwl(0 0 1n 1)", "* vsup is not named here"])
+    sources = [line.split()[0] for line in text.splitlines() if line.startswith("v")]
+    assert sources.count("vclk") == 1 and "vclk clks 0 pwl(0 0 1n 1)" in text and "pulse" not in text
+    assert sources.count("vsup") == 1

@@ -56,6 +56,12 @@ schematic simulations at the corner named.
   capacitors of the on-state bootstrapped switches, and the bistable comparators of the flash
   stall gmin stepping. The loop bench keeps its lumped loads for now; the real-load deck is
   not committed.
+  In `benches/loop_loads.sp` the comparator outputs now go to ground through 10 kOhm, which
+  removes the latches' metastable solution (all 30 sat at 0.48 V and drew 220 uA), and the
+  gates of the on stage-2 sampling switches are held at vcm + 0.8 vdd through 1 MOhm. Every
+  analysis still needs about 1,000 Newton iterations of gmin stepping (27 s at tt), DC sweeps
+  with the MDACs present fall back to gmin or source stepping for reasons not found, and the
+  slow operating point at b = 0 fails every stepping method. The deck keeps the AC part.
 - **Stage bench post-processing.** ngspice has no `sum()` for vectors, and a failed `let` lost
   the fit. The bench uses `mean()`.
 
@@ -116,6 +122,24 @@ schematic simulations at the corner named.
   starts.
 - **CR would have stayed high while parked.** The counter parks at 7, so its bit 0 is high in
   reset. CR now takes the bit's complement, and the bench's parked-level check shows CR low.
+- **Latch clocks driven by a NOR3.** The gate that times L1 also drives it, into 21 comparator
+  tails and 60 fF of wire: L1 rose from 10 to 90 % in 3.07 ns at tt, and L2 (6 comparators)
+  in 1.2 ns, against 0.17 ns for P1E (a converter run saved at tt). At slow L1 had reached
+  only 0.59 V 2 ns into its edge and the flash's input nodes were falling on that ramp, where
+  the slower-clock residue runs stopped with "timestep too small" at 621.5 ns. The clock generator's
+  bench loads L1 with 80 fF and did not show it. A buffer after each gate (buf_8 for L1,
+  buf_4 for L2) is the fix; it is not in the converter yet, because its converter runs at
+  every corner were not made. Open.
+
+## MDAC
+
+- **Force multiplexers as transmission gates not taken.** Replacing the six library
+  multiplexers of each MDAC by transmission gates would remove 92 devices (5.6 % of the
+  converter). With them, two of three converter runs at tt stopped with "timestep too small"
+  within 400 ns (the convert bench's first run at 298 ns, the alternating run at 394 ns), and an earlier
+  try stopped at 46 ns with gear and reltol 1e-3, where the converter otherwise stops about
+  once in 8 us of simulated time. The cause is not shown,
+  but the library multiplexers stay.
 
 ## Sampling switch bench
 
@@ -175,4 +199,16 @@ schematic simulations at the corner named.
   cshunt = 1e-17 (0.01 fF on every node) carried the same deck through, and every converter
   bench now uses it. In the CI run three runs still stopped: the slower-clock residue run 14 ns
   after power-up at slow, the fifth mismatch sample of the convert bench at 398 ns, and the
-  alternating run at 1.198 us. Open.
+  alternating run at 1.198 us.
+  The cause was then found with `set ngdebug`: at every stop the node voltages are NaN. A
+  Newton iterate leaves the range in which the PSP and r3_cmc models return numbers (the
+  ladder's rppd warned of terminal voltages beyond vmax, and KLU reported a singular matrix at
+  a PSP internal gate node), and ngspice's OSDI devices take the last iterate, not a predicted
+  point, as the start of the next attempt, so every smaller step starts from NaN until the step
+  reaches 1.25e-21 s. The same deck stops at the same time with the sparse solver in place of
+  KLU and with gmin or itl4 raised. In a run saved up to its stop the iterate failed 0.5 ns
+  after a CLK edge while the clock generator's counter switched in steps of 64 to 103 ps. A
+  converter bench that stops this way is now run again from the start with a 0.7 ns and then a
+  0.5 ns maximum step (`benches/parallel.py`), and the alternating run became a command bench
+  so that it can be run again too. The slower-clock residue runs now run their power-up and
+  warm-up at the bench clock and slow down only for the converted levels.

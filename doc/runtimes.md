@@ -41,9 +41,40 @@ drivers, decode logic, reference switches, 27 comparators regenerating twice a c
 Looser tolerances stop with "timestep too small" at such events, which have no breakpoint. The
 synchronous clock generator took 70 devices out and put every edge on one CLK edge, and the
 sine clock halved the time points but raised the iterations per point and stopped at fast.
-The device count of the comparators (42 % of the devices) and the MDACs (27 %) is the lever
-left, and a flash with shared stage-2 comparators that was tried cost more devices than it
-saved (`doc/failures.md`).
+The device count of the comparators (41 % of the devices), the MDACs (27 %) and the clock
+generator (23 %) is the lever left. A flash with shared stage-2 comparators cost more devices
+than it saved, and transmission-gate force multiplexers in the MDACs (92 devices fewer) made
+the simulator stop more often (`doc/failures.md`).
+
+## Options that loosen the step control
+
+Each row below ran the quick deck's first 300 ns at tt (power-up, EN at 40 ns, two
+conversions) with the converter options plus the ones named, on a loaded machine, so compare
+the iterations rather than the seconds. The deck is `benches/quick.sp` with its `.tran` cut to
+300 ns and `rusage all` added.
+
+| added to the converter options | result | iterations | accepted / rejected points |
+|---|---|---|---|
+| none | runs | 21,179 | 3,960 / 787 |
+| xmu = 0.3 | runs | 19,165 | 3,793 / 562 |
+| trtol = 12 | stopped at 266 ns | 18,905 | 3,118 / 487 |
+| trtol = 20 | runs | 15,585 | 3,038 / 109 |
+| trtol = 20, xmu = 0.3 | stopped at 197 ns | 13,635 | 1,991 / 147 |
+| trtol = 20, xmu = 0.2 | stopped at 95 ns | 6,754 | 916 / 111 |
+| trtol = 40 | stopped at 88 ns | 5,132 | 752 / 21 |
+| method = gear | runs | 23,735 | 4,949 / 1,121 |
+| method = gear, trtol = 20 | stopped at 94 ns | 6,599 | 1,049 / 182 |
+| bench clock as a tanh of a sine (100 ps edges, no corners) | stopped at 46 ns | | |
+
+A looser truncation-error test cuts the rejected points and up to a quarter of the
+iterations, but five of the six loosened runs stopped within 300 ns, against about one stop in
+8 us of simulated time with the converter options in CI. The stops that were examined (two
+with `set ngdebug`, one saved up to its stop) were NaN Newton iterates, and the saved one
+failed in a clock-generator edge taken in steps of 64 to 103 ps (`doc/failures.md`,
+converter). The converter options therefore stay as they are. With them a tick takes about 41
+accepted time points and 220 iterations (first row). In the saved run about two thirds of the
+points fell in the eighth of a tick after each CLK edge, where the pulse's breakpoints restart
+the step and the clock tree, counter and decode switch.
 
 ## Bench run times
 
@@ -54,9 +85,11 @@ saved (`doc/failures.md`).
 | pd | CI, fast | 2 x 250 ns, gear 1e-4 | about 20 min | 2.32 uA |
 | convert, two runs of 8 levels side by side | CI, 3 corners and 5 mismatch samples | 2 x 1.08 us | about 2 x 25 min a corner (loaded) | |
 | power | CI, tt | 0.75 us | 17 min (loaded) | 0.516 mW |
-| residue | CI, slow | 1.15 us, and 4.6 us at a four times slower clock side by side | about 45 min (loaded) | the slower run stops at 14 ns |
-| alternate | CI, tt | 1.55 us | about 30 min (loaded) | stopped at 1.198 us in CI |
+| residue, a bench-clock run and two slower-clock runs of 4 levels side by side | CI, slow | 1.15 us, and 2 x 2.25 us with the clock four times slower after 250 ns | about 60 min (loaded) | the slower runs stop in every attempt |
+| alternate, the alternating run and a run beyond both ends side by side | CI, tt | 1.28 us and 0.48 us | about 30 min (loaded) | |
 | static, eight runs of 8 levels and a wake run side by side | `make static` | 8 x 1.08 us and 1.9 us a corner | about 200 min a corner | too long for CI |
+| comparator_cm, 12 bisection passes | `make comparator_cm` | 12 x 115 ns | 150 to 230 s a corner | |
+| loop_loads, AC part | `make loop_loads`, tt | | about 5 min | |
 | quick, 4 levels | `make quick` | 0.68 us | about 13 min | |
 | bootsw | `make bootsw` | 256 samples | 7 min | bootsw and mdac only |
 
