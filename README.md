@@ -101,17 +101,15 @@ mid-scale warm-up conversion before their levels.
 ## Results
 
 Figures come from the schematic (no block is drawn yet). The table gives the figures of the
-last CI run (`signoff run signoff/blapipe.toml` on a clean clone) for the benches that did not
-change since, and of `signoff sim` runs of this release for the alternate and residue benches,
-which did; `signoff sim` runs one bench at one corner, as the make targets do. The simulations
-are deterministic, so CI repeats these figures. Tables per corner are written to
+CI run of this release (`signoff run signoff/blapipe.toml` on a clean clone, 92 minutes on
+8 cores); `signoff sim` runs one bench at one corner, as the make targets do. Tables per corner are written to
 `build/signoff/blapipe/spec/table.md` by each run.
 
 | row | limit | result | corner | run | status |
 |---|---|---|---|---|---|
 | function_tt, code error over 16 levels | <= 1 LSB | 0 LSB | tt | convert bench | met (schematic) |
 | function, every corner | <= 1 LSB | 0 / 8 / 1 LSB | tt / slow / fast | convert bench | missed at slow |
-| function_mismatch, 5 samples, offset removed | <= 1 LSB | 0.69, 0.94, 0, 0, 0 LSB | tt | convert bench (sample 5 from a `signoff sim` run, run again after a simulator stop) | met (schematic) |
+| function_mismatch, 5 samples, offset removed | <= 1 LSB | 0.69, 0.94, 0, 0 LSB; sample 5 reads 0 LSB only when run again after a simulator stop, which signoff does not take | tt | convert bench | open |
 | memory, input alternating +-0.6 FS (DR-1) | <= 1 LSB | 0 LSB | tt | alternate bench | met (schematic) |
 | stability_dm | >= 60 deg | 67.9 / 68.4 / 66.7 deg | tt / slow / fast | loop bench | met (schematic) |
 | stability_cm | >= 45 deg | 53.9 / 52.6 / 56.2 deg | tt / slow / fast | loop bench | met (schematic) |
@@ -145,7 +143,9 @@ OPEN, with every failing row listed in `signoff/pending` with its figure and rea
   and alternating benches run in CI; the static bench does not fit and runs as `make static`.
   Some converter runs stop with "timestep too small" when a Newton iterate turns NaN. The
   command benches then run them again with a smaller maximum step, at most twice
-  (`doc/failures.md`), but the slower-clock residue runs at slow stop in every attempt.
+  (`doc/failures.md`), and print the figures of the run that went through, but signoff takes
+  no figure from a command that printed a stop. The slower-clock residue runs at slow stop in
+  every attempt.
 - **Latch clocks.** L1 and L2 are driven by the gates that time them, so L1 rises in about
   3 ns at tt into its 21 comparators. A buffer after each gate is the fix, and it is not in
   the converter yet.

@@ -211,4 +211,6 @@ schematic simulations at the corner named.
   converter bench that stops this way is now run again from the start with a 0.7 ns and then a
   0.5 ns maximum step (`benches/parallel.py`), and the alternating run became a command bench
   so that it can be run again too. The slower-clock residue runs now run their power-up and
-  warm-up at the bench clock and slow down only for the converted levels.
+  warm-up at the bench clock and slow down only for the converted levels. Note that signoff
+  takes no figure from a command bench that printed a stop, so a run that goes through only
+  on its second attempt still leaves its row without a value (the fifth mismatch sample).

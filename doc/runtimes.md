@@ -96,13 +96,16 @@ the step and the clock tree, counter and decode switch.
 ## The CI total
 
 The plan budgets 180 core-minutes. At the cost above, the whole-converter benches in CI take
-about 500 core-minutes: 8 convert sets of about 45 core-minutes, the residue, alternating and
-power runs, and the planted fault's rerun of the convert bench at tt. The static bench would
-add about 600 core-minutes at its three corners and take CI well past 100 minutes, so it runs
-as `make static` and its rows stay on the pending list.
+about 550 core-minutes: 8 convert sets of about 45 core-minutes, the residue bench's three
+runs with their reruns after simulator stops, and the alternating and power runs. The static
+bench would add 600 to 650 core-minutes at its three corners and take CI well past 100
+minutes, so it runs as `make static` and its rows stay on the pending list. The planted fault
+of the function rows is not entered for the same reason, because its rerun of the convert
+bench at tt comes after every other check.
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 80 minutes on 8 cores (19:12
-to 20:32), against the 60-minute limit and the 30-minute aim: the convert sets took about 45
-minutes of wall time each with up to 15 ngspice runs sharing the cores, and the alternating
-run, queued last, ran from about minute 50 to minute 80. The planted fault of the function rows is not entered yet, because its
-reruns of the convert bench come after every other check and would take CI past 100 minutes.
+The whole of `.ci/run` on a clean clone with an empty HOME took 92 minutes on 8 cores (00:26
+to 01:58), against the 60-minute limit and the 30-minute aim. The convert sets ran with up to
+19 ngspice runs sharing the cores. The residue bench's slower-clock runs stopped in all three
+attempts each, and the fifth mismatch sample's second run, queued behind the convert sets and
+run again after its stop at 398 ns, ended last. The run before this one, with the alternating
+run in one piece and the slower-clock residue run stopping at 14 ns, took 80 minutes.
