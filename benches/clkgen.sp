@@ -36,8 +36,9 @@ cg0 g0 0 100f
 cg0b g0b 0 100f
 cgr gr 0 100f
 cgrb grb 0 100f
-cl1 l1 0 80f
-cl2 l2 0 30f
+* comparator clock pins: 21 on L1 and 6 on L2, about 11 fF each with the sub-ADC's wire
+cl1 l1 0 240f
+cl2 l2 0 90f
 ccko cko 0 20f
 ccr cr 0 30f
 ccrb crb 0 30f

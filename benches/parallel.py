@@ -55,23 +55,7 @@ def deck(title, header, netlist, body):
     return "\n".join(lines) + "\n"
 
 
-RETRY_STEPS = ["0.7n", "0.5n"]
 POLL_SECONDS = 2
-STOPPED = "Timestep too small"
-
-
-def with_max_step(text, step):
-    """The deck with the maximum step of its transient set to step."""
-    lines = text.splitlines()
-    found = [index for index, line in enumerate(lines) if line.lower().startswith(".tran ")]
-    if len(found) != 1:
-        raise ValueError(f"expected one .tran line, found {len(found)}")
-    words = lines[found[0]].split()
-    if len(words) != 6 or words[5].lower() != "uic":
-        raise ValueError(f"unexpected transient line: {lines[found[0]]}")
-    words[4] = step
-    lines[found[0]] = " ".join(words)
-    return "\n".join(lines) + "\n"
 
 
 def start(folder, name, text, bench):
@@ -87,16 +71,15 @@ def start(folder, name, text, bench):
 def run_all(folder, decks_by_name, bench):
     """Run every deck at once; the failures as text, empty when all ran through.
 
-    A run that stops with "timestep too small" is started again at once with a smaller
-    maximum step, at most twice. Such a stop is a Newton iterate that turned NaN, which a
-    different step sequence usually avoids (doc/failures.md). The stopped run's log is kept
-    beside the new one.
+    A run that stops with "timestep too small" fails like any other: signoff takes no figure
+    from a command that printed such a stop, so running it again would only cost time
+    (doc/failures.md).
     """
-    running = {name: (start(folder, name, text, bench), text, 0) for name, text in decks_by_name.items()}
+    running = {name: start(folder, name, text, bench) for name, text in decks_by_name.items()}
     failed = []
     while running:
         time.sleep(POLL_SECONDS)
-        for name, ((process, log), text, retries) in list(running.items()):
+        for name, (process, log) in list(running.items()):
             if process.poll() is None:
                 continue
             log.close()
@@ -105,14 +88,6 @@ def run_all(folder, decks_by_name, bench):
             path = Path(folder) / name / "run.log"
             bad = [line for line in path.read_text(errors="replace").splitlines() if any(word in line for word in ERRORS)]
             print(f"{bench}: {name} ended with exit code {code}", flush=True)
-            if not (code or bad):
-                continue
-            if retries < len(RETRY_STEPS) and any(STOPPED in line for line in bad):
-                step = RETRY_STEPS[retries]
-                path.replace(path.with_name(f"run.stopped{retries + 1}.log"))
-                print(f"{bench}: {name} stopped with '{STOPPED}'; run again with a {step} maximum step", flush=True)
-                text = with_max_step(text, step)
-                running[name] = (start(folder, name, text, bench), text, retries + 1)
-                continue
-            failed.append(f"{name}: exit {code}; {bad[:3]}")
+            if code or bad:
+                failed.append(f"{name}: exit {code}; {bad[:3]}")
     return failed

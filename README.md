@@ -45,6 +45,7 @@ Results). The start-up search, its logic and the layout of the OTA core are not 
 | device tables | `tables/sweep.py` writes `tables/out/*.csv`; `tables/plot.py` draws `doc/gmid.png` |
 | model: recombination and ideal pipeline | `model/` (Python, numpy) |
 | tests of the model and measurements | `tests/` |
+| planted fault, applied by signoff to a copy | `tests/faults/subadc_swapped_taps.patch` (a sub-ADC comparator with its taps swapped; it must fail function_tt) |
 | sign-off configuration | `signoff/blapipe.toml`, the locked limits `signoff/blapipe.limits.toml`, open items `signoff/pending`; runs outside CI in `long/longruns.toml` |
 | design review, failures and run times | `doc/design_review.rst`, `doc/failures.md`, `doc/runtimes.md` |
 | start-up calibration (to be built) | `doc/calibration.md` |
@@ -109,7 +110,7 @@ CI run of this release (`signoff run signoff/blapipe.toml` on a clean clone, 92 
 |---|---|---|---|---|---|
 | function_tt, code error over 16 levels | <= 1 LSB | 0 LSB | tt | convert bench | met (schematic) |
 | function, every corner | <= 1 LSB | 0 / 8 / 1 LSB | tt / slow / fast | convert bench | missed at slow |
-| function_mismatch, 5 samples, offset removed | <= 1 LSB | 0.69, 0.94, 0, 0 LSB; sample 5 reads 0 LSB only when run again after a simulator stop, which signoff does not take | tt | convert bench | open |
+| function_mismatch, 5 samples, offset removed | <= 1 LSB | 0.69, 0.94, 0, 0 LSB; sample 5 stops with a simulator error at 398.3 ns | tt | convert bench | open |
 | memory, input alternating +-0.6 FS (DR-1) | <= 1 LSB | 0 LSB | tt | alternate bench | met (schematic) |
 | stability_dm | >= 60 deg | 67.9 / 68.4 / 66.7 deg | tt / slow / fast | loop bench | met (schematic) |
 | stability_cm | >= 45 deg | 53.9 / 52.6 / 56.2 deg | tt / slow / fast | loop bench | met (schematic) |
@@ -117,7 +118,7 @@ CI run of this release (`signoff run signoff/blapipe.toml` on a clean clone, 92 
 | startup | <= 0.5 us | 0.036 / 0.014 / 0.012 us | slow / tt / fast | startup bench | met (schematic) |
 | pd_current, EN low, CLK running | <= 10 uA | 2.32 uA | fast | pd bench | met on the schematic without the retained logic, which is not built |
 | power, b = 7, near-Nyquist sine | <= 3.2 mW | 0.516 mW (0.484 supply, 0.032 references) | tt | power bench | met (schematic) |
-| residue | <= 0.25 % | not measured: both slower-clock runs stop with a simulator error in all three attempts | slow | residue bench | open |
+| residue | <= 0.25 % | not measured: both slower-clock runs stop with a simulator error at 621.5 ns | slow | residue bench | open |
 | static, wake, agreement | | not in CI for its run time (`make static`) | | | open |
 | sndr, logic and flow rows | | not built | | | open |
 
@@ -141,14 +142,15 @@ OPEN, with every failing row listed in `signoff/pending` with its figure and rea
 - **Run time and simulator stops.** The whole converter costs about 1.15 s of CPU per
   simulated ns at tt against a target of 0.5 (`doc/runtimes.md`). The convert, power, residue
   and alternating benches run in CI; the static bench does not fit and runs as `make static`.
-  Some converter runs stop with "timestep too small" when a Newton iterate turns NaN. The
-  command benches then run them again with a smaller maximum step, at most twice
-  (`doc/failures.md`), and print the figures of the run that went through, but signoff takes
-  no figure from a command that printed a stop. The slower-clock residue runs at slow stop in
-  every attempt.
+  Some converter runs stop with "timestep too small" when a Newton iterate turns NaN
+  (`doc/failures.md`). Such a run fails its bench at once, because signoff takes no figure
+  from a command that printed a stop: the fifth mismatch sample and both slower-clock residue
+  runs at slow stop this way. The cost target is out of reach without a change of plan
+  (`doc/runtimes.md`).
 - **Latch clocks.** L1 and L2 are driven by the gates that time them, so L1 rises in about
-  3 ns at tt into its 21 comparators. A buffer after each gate is the fix, and it is not in
-  the converter yet.
+  3 ns at tt into its 21 comparators. Buffered latch clocks were tried and taken out: their
+  sharp edges kick the OTA output harder and the alternating run read 3 LSB
+  (`doc/failures.md`). The comparators' kickback is the part to mend first.
 - **End codes.** With stage gains above 4 the flash runs out before full scale, and with
   G1 G2 below 16 mid-range codes are skipped, so not every code is produced over the
   search's landings (`doc/design_review.rst`, R-6).

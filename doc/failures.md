@@ -126,10 +126,21 @@ schematic simulations at the corner named.
   tails and 60 fF of wire: L1 rose from 10 to 90 % in 3.07 ns at tt, and L2 (6 comparators)
   in 1.2 ns, against 0.17 ns for P1E (a converter run saved at tt). At slow L1 had reached
   only 0.59 V 2 ns into its edge and the flash's input nodes were falling on that ramp, where
-  the slower-clock residue runs stopped with "timestep too small" at 621.5 ns. The clock generator's
-  bench loads L1 with 80 fF and did not show it. A buffer after each gate (buf_8 for L1,
-  buf_4 for L2) is the fix; it is not in the converter yet, because its converter runs at
-  every corner were not made. Open.
+  the slower-clock residue runs stopped with "timestep too small" at 621.5 ns. The clock
+  generator's bench loaded L1 with 80 fF and did not show it; it now loads L1 with 240 fF and
+  L2 with 90 fF, about 11 fF a comparator with its wire. Open.
+- **Buffered latch clocks not taken.** A buffer after each gate (buf_8 for L1, buf_4 for L2)
+  was run in the converter (`signoff sim`, schematic). The convert bench still read 0 LSB at
+  tt and 1 LSB at fast, and the slower-clock residue runs at slow ran through (residue 4.245 %
+  of 1 V against 0.25). But the sharp edges kick the OTA output harder: the alternating run's
+  memory rose from 0 to 3 LSB at tt; four mismatch samples read inl 0.81 to 0.94 LSB where two
+  had read 0; at slow the bench-clock stage-1 residues fell further short of the settled ones
+  (-0.150 and -0.144 V against -0.179 and -0.178 V with the NOR3 drive, about -0.186 V at the
+  slower clock), because the stage-2 sub-ADC latches on the OTA output half a tick before
+  stage 1's residue is taken; and both slow convert runs and one mismatch sample stopped with
+  "timestep too small" (843.6 ns, 1066.9 ns, 943.1 ns). The buffers were taken out. The slow
+  latch edge is therefore softening the sub-ADC's kickback, and the comparators' kickback
+  onto the OTA output is the part to mend before the latch clocks are sharpened.
 
 ## MDAC
 
@@ -208,9 +219,9 @@ schematic simulations at the corner named.
   reaches 1.25e-21 s. The same deck stops at the same time with the sparse solver in place of
   KLU and with gmin or itl4 raised. In a run saved up to its stop the iterate failed 0.5 ns
   after a CLK edge while the clock generator's counter switched in steps of 64 to 103 ps. A
-  converter bench that stops this way is now run again from the start with a 0.7 ns and then a
-  0.5 ns maximum step (`benches/parallel.py`), and the alternating run became a command bench
-  so that it can be run again too. The slower-clock residue runs now run their power-up and
-  warm-up at the bench clock and slow down only for the converted levels. Note that signoff
-  takes no figure from a command bench that printed a stop, so a run that goes through only
-  on its second attempt still leaves its row without a value (the fifth mismatch sample).
+  converter bench that stopped this way was then run again from the start with a 0.7 ns and
+  then a 0.5 ns maximum step. That was taken out again: signoff takes no figure from a command
+  bench that printed a stop, so a run that went through only on its second attempt left its
+  row without a value (the fifth mismatch sample in CI) and cost CI up to three runs' time. A
+  stopped run now fails its bench at once. The slower-clock residue runs run their power-up and
+  warm-up at the bench clock and slow down only for the converted levels.

@@ -46,6 +46,21 @@ generator (23 %) is the lever left. A flash with shared stage-2 comparators cost
 than it saved, and transmission-gate force multiplexers in the MDACs (92 devices fewer) made
 the simulator stop more often (`doc/failures.md`).
 
+### Out of reach without a change of plan
+
+The cost is the product of three numbers: about 70 Newton iterations per simulated ns (220 a
+tick), 1,624 MOS devices, and about 10.5 us of CPU per device and iteration (17 ms an
+iteration). At 70 iterations per ns, 0.5 s/ns leaves room for about 680 devices, which the 27
+comparators alone use (675). Keeping all 1,624 devices needs the iterations cut to about 29
+per ns, two per accepted time point at the 13 points per ns (41 a tick) that the clock edges'
+switching chains take, where a point now needs about five. Three attempts are recorded: the
+synchronous clock generator with a sine bench clock (0.97 s/ns, but stopped at fast), looser
+step control (up to a quarter fewer iterations, but five of six runs stopped), and
+transmission-gate force multiplexers in the MDACs (92 devices fewer, more stops). The best
+figure that runs through at every corner stays 1.15 s/ns at tt (the synchronous clock
+generator with the pulse clock and the converter options, in the table above), and it is
+printed as unmet on the pending list (convert_runtime).
+
 ## Options that loosen the step control
 
 Each row below ran the quick deck's first 300 ns at tt (power-up, EN at 40 ns, two
@@ -96,16 +111,19 @@ the step and the clock tree, counter and decode switch.
 ## The CI total
 
 The plan budgets 180 core-minutes. At the cost above, the whole-converter benches in CI take
-about 550 core-minutes: 8 convert sets of about 45 core-minutes, the residue bench's three
-runs with their reruns after simulator stops, and the alternating and power runs. The static
-bench would add 600 to 650 core-minutes at its three corners and take CI well past 100
+about 500 core-minutes: 8 convert sets of about 45 core-minutes, the residue bench's three
+runs (the slower-clock ones stop at 621.5 ns), and the alternating and power runs. A run that
+stops is no longer run again, which took up to three runs' time in the CI run below. The
+static bench would add 600 to 650 core-minutes at its three corners and take CI well past 100
 minutes, so it runs as `make static` and its rows stay on the pending list. The planted fault
-of the function rows is not entered for the same reason, because its rerun of the convert
-bench at tt comes after every other check.
+of function_tt (a sub-ADC comparator with its taps swapped) reruns the convert bench at tt
+after every other check: 24 minutes on an otherwise idle machine, where it read 11 LSB
+(`signoff sim` on a patched copy, schematic).
 
 The whole of `.ci/run` on a clean clone with an empty HOME took 92 minutes on 8 cores (00:26
-to 01:58), against the 60-minute limit and the 30-minute aim. The convert sets ran with up to
-19 ngspice runs sharing the cores. The residue bench's slower-clock runs stopped in all three
-attempts each, and the fifth mismatch sample's second run, queued behind the convert sets and
-run again after its stop at 398 ns, ended last. The run before this one, with the alternating
-run in one piece and the slower-clock residue run stopping at 14 ns, took 80 minutes.
+to 01:58) before that, without the planted fault and with stopped runs run again, against
+the 60-minute limit and the 30-minute aim. The convert sets ran with up to 19 ngspice runs
+sharing the cores. The residue bench's slower-clock runs stopped in all three attempts each,
+and the fifth mismatch sample's second run, queued behind the convert sets and run again after
+its stop at 398 ns, ended last. The run before that, with the alternating run in one piece and
+the slower-clock residue run stopping at 14 ns, took 80 minutes.
