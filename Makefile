@@ -6,7 +6,7 @@ CONFIG := signoff/blapipe.toml
 SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 LONG := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml
 
-.PHONY: setup tables test pytest signoff quick convert power alternate static residue bootsw comparator_cm loop_loads clean
+.PHONY: setup tables test pytest signoff quick convert power alternate static residue bootsw comparator_cm loop_loads clkgen clean
 
 setup: $(VENV)/ready
 
@@ -44,6 +44,9 @@ static: setup
 
 residue: setup
 	$(SIM) residue --corner slow --samples 0
+
+clkgen: setup
+	$(LONG) clkgen --samples 0
 
 bootsw: setup
 	$(LONG) bootsw --samples 0

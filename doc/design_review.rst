@@ -217,7 +217,10 @@ followed. Its cases and their status:
      - moderate
      - PT2 is made inside the clock generator and L2 rises only after PT2 has fallen.
      - ``benches/clkgen.sp``: ``l2_after_pt2_ps`` at tt, slow and fast, D = 0 and 7.
-     - met on the schematic: 353, 587 and 230 ps at tt, slow and fast
+     - met on the schematic: 353, 587 and 230 ps at tt, slow and fast with 30 fF on L2;
+       616, 1002 and 408 ps at tt, slow and fast (D = 0 and 7 alike) with the bench's
+       present loads of 240 fF on L1 and 90 fF on L2, nearer the 21 and 6 comparator clock
+       pins they drive (``make clkgen``, clock generator bench)
    * - R-6
      - The converter never produces codes 0, 1, 254 and 255 at G1 = 4.2, and over-range
        inputs read 253 and 2.

@@ -102,8 +102,8 @@ mid-scale warm-up conversion before their levels.
 ## Results
 
 Figures come from the schematic (no block is drawn yet). The table gives the figures of the
-CI run of this release (`signoff run signoff/blapipe.toml` on a clean clone, 92 minutes on
-8 cores); `signoff sim` runs one bench at one corner, as the make targets do. Tables per corner are written to
+CI run of this release (`signoff run signoff/blapipe.toml` on a clean clone, 115 minutes on
+8 cores, the planted fault included); `signoff sim` runs one bench at one corner, as the make targets do. Tables per corner are written to
 `build/signoff/blapipe/spec/table.md` by each run.
 
 | row | limit | result | corner | run | status |
@@ -173,8 +173,9 @@ codes, in about a quarter of an hour:
 The 16-level convert bench of the function rows runs at tt with `make convert` (two runs
 side by side, about half an hour), and the static bench with its 64 levels and wake run at
 every corner with `make static` (about 200 core-minutes a corner). `make comparator_cm`
-prints the comparator thresholds against input common mode at every corner, and
-`make loop_loads` the loop gain with the converter's own loads at tt.
+prints the comparator thresholds against input common mode at every corner,
+`make loop_loads` the loop gain with the converter's own loads at tt, and `make clkgen` the
+clock generator's edge times and margins at every corner.
 
 Run the tests and the whole sign-off (the command CI runs):
 

@@ -120,10 +120,15 @@ of function_tt (a sub-ADC comparator with its taps swapped) reruns the convert b
 after every other check: 24 minutes on an otherwise idle machine, where it read 11 LSB
 (`signoff sim` on a patched copy, schematic).
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 92 minutes on 8 cores (00:26
-to 01:58) before that, without the planted fault and with stopped runs run again, against
-the 60-minute limit and the 30-minute aim. The convert sets ran with up to 19 ngspice runs
-sharing the cores. The residue bench's slower-clock runs stopped in all three attempts each,
+The whole of `.ci/run` on a clean clone with an empty HOME took 115 minutes on 8 cores (05:14
+to 07:08), against the 60-minute limit and the 30-minute aim: the spec check 86 minutes and
+the planted fault 28 minutes after it. signoff ran eight bench jobs at once, each of two or
+three ngspice runs, and took the convert sets (three corners, then the five samples) before
+the alternating run, which started 56 minutes in and ended the spec check. The slower-clock
+residue runs and the fifth mismatch sample stopped once each and were not run again.
+
+The CI run before it took 92 minutes (00:26 to 01:58), without the planted fault and with
+stopped runs run again. The convert sets ran with up to 19 ngspice runs sharing the cores. The residue bench's slower-clock runs stopped in all three attempts each,
 and the fifth mismatch sample's second run, queued behind the convert sets and run again after
 its stop at 398 ns, ended last. The run before that, with the alternating run in one piece and
 the slower-clock residue run stopping at 14 ns, took 80 minutes.
