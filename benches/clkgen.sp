@@ -36,7 +36,7 @@ cg0 g0 0 100f
 cg0b g0b 0 100f
 cgr gr 0 100f
 cgrb grb 0 100f
-* comparator clock pins: 21 on L1 and 6 on L2, about 11 fF each with the sub-ADC's wire
+* comparator clock pins with their wire: 21 on L1 (about 11 fF each), 6 on L2 (about 15 fF each)
 cl1 l1 0 240f
 cl2 l2 0 90f
 ccko cko 0 20f

@@ -148,9 +148,10 @@ OPEN, with every failing row listed in `signoff/pending` with its figure and rea
   runs at slow stop this way. The cost target is out of reach without a change of plan
   (`doc/runtimes.md`).
 - **Latch clocks.** L1 and L2 are driven by the gates that time them, so L1 rises in about
-  3 ns at tt into its 21 comparators. Buffered latch clocks were tried and taken out: their
-  sharp edges kick the OTA output harder and the alternating run read 3 LSB
-  (`doc/failures.md`). The comparators' kickback is the part to mend first.
+  3 ns at tt into its 21 comparators. Buffered latch clocks were tried and taken out: with
+  their sharp edges the alternating run read 3 LSB, most likely from a harder kick on the
+  OTA output, which was not measured (`doc/failures.md`). The comparators' kickback is the
+  part to measure and mend first.
 - **End codes.** With stage gains above 4 the flash runs out before full scale, and with
   G1 G2 below 16 mid-range codes are skipped, so not every code is produced over the
   search's landings (`doc/design_review.rst`, R-6).

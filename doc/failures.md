@@ -128,19 +128,21 @@ schematic simulations at the corner named.
   only 0.59 V 2 ns into its edge and the flash's input nodes were falling on that ramp, where
   the slower-clock residue runs stopped with "timestep too small" at 621.5 ns. The clock
   generator's bench loaded L1 with 80 fF and did not show it; it now loads L1 with 240 fF and
-  L2 with 90 fF, about 11 fF a comparator with its wire. Open.
+  L2 with 90 fF, about 11 and 15 fF a comparator with its wire. Open.
 - **Buffered latch clocks not taken.** A buffer after each gate (buf_8 for L1, buf_4 for L2)
   was run in the converter (`signoff sim`, schematic). The convert bench still read 0 LSB at
-  tt and 1 LSB at fast, and the slower-clock residue runs at slow ran through (residue 4.245 %
-  of 1 V against 0.25). But the sharp edges kick the OTA output harder: the alternating run's
-  memory rose from 0 to 3 LSB at tt; four mismatch samples read inl 0.81 to 0.94 LSB where two
-  had read 0; at slow the bench-clock stage-1 residues fell further short of the settled ones
-  (-0.150 and -0.144 V against -0.179 and -0.178 V with the NOR3 drive, about -0.186 V at the
-  slower clock), because the stage-2 sub-ADC latches on the OTA output half a tick before
-  stage 1's residue is taken; and both slow convert runs and one mismatch sample stopped with
-  "timestep too small" (843.6 ns, 1066.9 ns, 943.1 ns). The buffers were taken out. The slow
-  latch edge is therefore softening the sub-ADC's kickback, and the comparators' kickback
-  onto the OTA output is the part to mend before the latch clocks are sharpened.
+  tt and 1 LSB at fast, and the slower-clock residue runs at slow ran through (residue 4.245
+  % of 1 V against 0.25). But the runs read worse, most likely because the sharp edges kick
+  the OTA output harder (the kick itself was not measured): the alternating run's memory
+  rose from 0 to 3 LSB at tt; four mismatch samples read inl 0.81 to 0.94 LSB where two had
+  read 0; at slow the bench-clock stage-1 residues fell further short of the settled ones
+  (-0.150 and -0.144 V against -0.179 and -0.178 V with the NOR3 drive, about -0.186 V at
+  the slower clock), where the stage-2 sub-ADC latches on the OTA output half a tick before
+  the residue bench reads stage 1's residue; and both slow convert runs and one mismatch
+  sample stopped with "timestep too small" (843.6 ns, 1066.9 ns, 943.1 ns). The buffers were
+  taken out. The slow latch edge seems to soften the comparators' kickback, so their
+  kickback onto the OTA output is the part to measure and mend before the latch clocks are
+  sharpened.
 
 ## MDAC
 

@@ -128,7 +128,8 @@ the alternating run, which started 56 minutes in and ended the spec check. The s
 residue runs and the fifth mismatch sample stopped once each and were not run again.
 
 The CI run before it took 92 minutes (00:26 to 01:58), without the planted fault and with
-stopped runs run again. The convert sets ran with up to 19 ngspice runs sharing the cores. The residue bench's slower-clock runs stopped in all three attempts each,
-and the fifth mismatch sample's second run, queued behind the convert sets and run again after
+stopped runs run again. The convert sets ran with up to 19 ngspice runs sharing the cores.
+The residue bench's slower-clock runs stopped in all three attempts each, and the fifth
+mismatch sample's second run, queued behind the convert sets and run again after
 its stop at 398 ns, ended last. The run before that, with the alternating run in one piece and
 the slower-clock residue run stopping at 14 ns, took 80 minutes.
