@@ -6,7 +6,7 @@ CONFIG := signoff/blapipe.toml
 SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 LONG := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml
 
-.PHONY: setup tables test pytest signoff quick convert power alternate static residue bootsw comparator_cm loop_loads clkgen clean
+.PHONY: setup tables test pytest signoff quick cost convert power alternate static residue bootsw comparator_cm loop_loads flash clkgen clean
 
 setup: $(VENV)/ready
 
@@ -29,6 +29,11 @@ test: pytest signoff
 
 quick: setup
 	$(LONG) quick --corner tt --samples 0
+	@grep "^level" build/signoff/longruns.sim.quick/spec/quick/tt/command.log
+
+cost: setup
+	$(LONG) cost --corner tt --samples 0
+	@grep "^devices" build/signoff/longruns.sim.cost/spec/cost/tt/command.log
 
 convert: setup
 	$(SIM) convert --corner tt --samples 0
@@ -44,6 +49,9 @@ static: setup
 
 residue: setup
 	$(SIM) residue --corner slow --samples 0
+
+flash: setup
+	$(LONG) flash --samples 0
 
 clkgen: setup
 	$(LONG) clkgen --samples 0

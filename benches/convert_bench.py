@@ -1,4 +1,8 @@
-"""Convert bench: 16 DC levels at code centres in two converter runs side by side."""
+"""Convert bench: 16 DC levels at code centres in two converter runs side by side.
+
+With --quick it converts the four levels of the short first look in one run of the same
+circuit and settings.
+"""
 import sys
 
 from benches import convert_post, decks, parallel
@@ -17,15 +21,24 @@ def read_outputs(path):
     return positive, negative
 
 
-def main():
-    files = parallel.bench_files("convert")
+def level_groups(quick):
+    """Codes of each run."""
+    if quick:
+        return [convert_post.QUICK_LEVELS]
+    return [decks.CONVERT_LEVELS[index::RUNS] for index in range(RUNS)]
+
+
+def main(argv=("convert_bench",)):
+    quick = "--quick" in argv[1:]
+    name = "quick" if quick else "convert"
+    files = parallel.bench_files(name)
     if files is None:
         return 2
     header, netlist, folder = files
-    groups = [decks.CONVERT_LEVELS[index::RUNS] for index in range(RUNS)]
-    jobs = {f"levels{index + 1}": parallel.deck(f"blapipe convert, run {index + 1}", header, netlist, decks.body(codes))
+    groups = level_groups(quick)
+    jobs = {f"levels{index + 1}": parallel.deck(f"blapipe {name}, run {index + 1}", header, netlist, decks.body(codes))
             for index, codes in enumerate(groups)}
-    if not parallel.simulate(folder, jobs, "convert"):
+    if not parallel.simulate(folder, jobs, name):
         return 1
 
     found, marginal, outputs = [], 0, []
@@ -38,10 +51,10 @@ def main():
             marginal += run_marginal
             outputs.append(read_outputs(run / "analog.txt"))
     except ValueError as error:
-        print(f"convert: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     err, inl = convert_post.errors(found)
-    print("convert: figures from the schematic of every block, bias code 7, duty code 0, design gains")
+    print(f"{name}: figures from the schematic of every block, bias code 7, duty code 0, design gains")
     for expected, got in sorted(found):
         print(f"level {expected:3d}: code {got:3d}")
     print(f"err_lsb = {err:g}")
@@ -53,4 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -1,15 +1,11 @@
 """Code errors of the converter bench from its captured stage decisions.
 
-The bench writes one row per rising CKO edge: the edge time, the differential source
-voltage at the sampling instant of the sample whose stage-1 digit that edge captures,
-the supply, and the 27 decision outputs. At edge k the stage-1 digit belongs to
-sample k and the stage-2 and flash digits to sample k - 1.
+The bench writes one row per conversion: the rising CKO edge's time, the differential source
+voltage at the sampling instant of the sample whose stage-1 digit that edge captures, the
+supply, and the 27 decision outputs. T1 and T3 are read after CKO's rising edge and T2 after
+the falling edge that follows it, so row k holds the stage-1 and stage-2 digits of sample k
+and the flash digit of sample k - 1.
 """
-import argparse
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from model.recombine import VR, code, flash_digit, stage_digit
@@ -35,7 +31,7 @@ def sample_codes(rows):
     for now, after in zip(rows[:-1], rows[1:]):
         first, _ = bits(now)
         second, _ = bits(after)
-        found.append((after[1], code(stage_digit(first[0:6]), stage_digit(second[6:12]), flash_digit(second[12:27]))))
+        found.append((after[1], code(stage_digit(first[0:6]), stage_digit(first[6:12]), flash_digit(second[12:27]))))
     return found
 
 
@@ -60,7 +56,7 @@ def codes(rows, levels=LEVELS):
         second, count_second = bits(after)
         marginal += count_first + count_second
         d1 = stage_digit(first[0:6])
-        d2 = stage_digit(second[6:12])
+        d2 = stage_digit(first[6:12])
         d3 = flash_digit(second[12:27])
         expected = int(np.floor((level[0] / VR + 1) * 128))
         found.append((expected, code(d1, d2, d3)))
@@ -84,29 +80,3 @@ def errors(found):
     """Largest code error, and the largest after the mean error is removed (LSB)."""
     difference = np.array([got - expected for expected, got in found], dtype=float)
     return float(np.max(np.abs(difference))), float(np.max(np.abs(difference - difference.mean())))
-
-
-def main(argv):
-    parser = argparse.ArgumentParser(prog="convert_post")
-    parser.add_argument("file", nargs="?", default="decisions.txt")
-    parser.add_argument("--quick", action="store_true", help="the levels of the short run")
-    args = parser.parse_args(argv[1:])
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.file
-    levels = [((level + 0.5) / 128 - 1) * VR for level in QUICK_LEVELS] if args.quick else LEVELS
-    try:
-        rows = read(path)
-        found, marginal = codes(rows, levels)
-    except ValueError as error:
-        print(f"convert_post: {error}", file=sys.stderr)
-        return 1
-    err, inl = errors(found)
-    for expected, got in found:
-        print(f"level {expected:3d}: code {got:3d}")
-    print(f"err_lsb = {err:g}")
-    print(f"inl_lsb = {inl:g}")
-    print(f"marginal_bits = {marginal}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

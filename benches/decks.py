@@ -1,7 +1,4 @@
 """Converter decks with DC input levels, for the convert and static benches."""
-import sys
-from pathlib import Path
-
 from benches import convert_post
 from model.recombine import VR
 
@@ -22,13 +19,13 @@ def differential(code):
     return ((code + 0.5) / 128 - 1) * VR
 
 
-def schedule(levels, warm=WARM, beyond=()):
+def schedule(levels, warm=WARM, beyond=(), warm_level=WARM_LEVEL):
     """Times and differential levels of the input steps: one level a conversion after the warm-up.
 
     The levels are codes, converted at their centres; the inputs beyond them are in volts.
     """
     volts = [differential(code) for code in levels] + list(beyond)
-    steps = [(0.0, differential(WARM_LEVEL))]
+    steps = [(0.0, differential(warm_level))]
     for index, level in enumerate(volts):
         steps.append((FIRST_TICK + (warm + index) * PERIOD + CHANGE_TICK * TICK, level))
     return steps
@@ -39,13 +36,13 @@ def in_ns(time, edge):
     return f"{time * 1e9 + 0.1 * edge:.3f}n"
 
 
-def pwl(name, node, steps, sign, stamp=in_ns):
+def pwl(name, node, steps, sign):
     """One side of the differential input: sign * level / 2 about vcm, with 100 ps steps."""
     lines = [f"v{name} {node} 0 pwl(0 {{vcm{sign * steps[0][1] / 2:+.7f}}}"]
     previous = steps[0][1]
     for time, level in steps[1:]:
-        lines.append(f"+ {stamp(time, 0)} {{vcm{sign * previous / 2:+.7f}}}")
-        lines.append(f"+ {stamp(time, 1)} {{vcm{sign * level / 2:+.7f}}}")
+        lines.append(f"+ {in_ns(time, 0)} {{vcm{sign * previous / 2:+.7f}}}")
+        lines.append(f"+ {in_ns(time, 1)} {{vcm{sign * level / 2:+.7f}}}")
         previous = level
     lines.append("+ )")
     return lines
@@ -62,18 +59,23 @@ def transient(stop):
 
 
 def capture(count, stop, decisions="decisions.txt"):
-    """Analysis from zero, and the decisions at each of the first count CKO edges written to a file."""
+    """Analysis from zero, and the decisions of each of the first count conversions written to a file.
+
+    T1 and T3 are read 0.3 ns after CKO rises (tick 8) and T2 0.3 ns after it falls (tick 24).
+    """
     bits = convert_post.COLUMNS[4:]
     lines = [".save v(cko) v(srcp) v(srcn) v(pvdd) v(xdut.outp) v(xdut.outn)", ".save " + " ".join(f"v({name})" for name in bits),
              OPTIONS, transient(stop), ".control", "run", "echo figures from the schematic of every block",
              "let half = v(pvdd)[0] / 2", f"let tick = {TICK * 1e9:g}n", f"echo \"{' '.join(convert_post.COLUMNS)}\" > {decisions}",
              "let k = 1", f"while k <= {count}", "  meas tran tcko when v(cko)=$&half rise=$&k",
-             "  let tsample = tcko - 8.5 * tick", "  let tread = tcko + 0.3n",
+             "  meas tran tfall when v(cko)=$&half fall=$&k", "  let tsample = tcko - 8.5 * tick",
+             "  let tread = tcko + 0.3n", "  let tlate = tfall + 0.3n",
              "  meas tran vinp find v(srcp) at=$&tsample", "  meas tran vinn find v(srcn) at=$&tsample",
              "  let vin = vinp - vinn", "  meas tran vsup find v(pvdd) at=$&tread",
              "  set row = \"$&k $&tcko $&vin $&vsup\""]
     for name in bits:
-        lines += [f"  meas tran b find v({name}) at=$&tread", "  set row = \"$row $&b\""]
+        when = "tlate" if name.startswith("t2") else "tread"
+        lines += [f"  meas tran b find v({name}) at=$&{when}", "  set row = \"$row $&b\""]
     lines += [f"  echo $row >> {decisions}", "  let k = k + 1", "end",
               "meas tran outp_avg avg v(xdut.outp)", "meas tran outn_avg avg v(xdut.outn)",
               "echo \"$&outp_avg $&outn_avg\" > analog.txt", ".endc"]
@@ -81,13 +83,13 @@ def capture(count, stop, decisions="decisions.txt"):
 
 
 def stop_time(count):
-    """End of a run that reads count CKO edges."""
-    return FIRST_TICK + (count - 1) * PERIOD + 8 * TICK + 5e-9
+    """End of a run that reads count conversions, just after the last falling CKO edge."""
+    return FIRST_TICK + (count - 1) * PERIOD + 24 * TICK + 5e-9
 
 
-def body(levels, warm=WARM, beyond=()):
+def body(levels, warm=WARM, beyond=(), warm_level=WARM_LEVEL):
     """Sources, analysis and capture of a converter run at DC levels (pins from benches/pins.inc)."""
-    steps = schedule(levels, warm, beyond)
+    steps = schedule(levels, warm, beyond, warm_level)
     count = edges(levels, warm, beyond)
     lines = [f"* differential input, one level a conversion from conversion {warm} on"]
     lines += pwl("srcp", "srcp", steps, 1) + pwl("srcn", "srcn", steps, -1) + [""]
@@ -96,94 +98,41 @@ def body(levels, warm=WARM, beyond=()):
 
 RESIDUE_LEVELS = [52, 76, 84, 108, 116, 140, 148, 172]
 RESIDUE_WARM = 2
-SLOWER = 4
-SLOWER_RUNS = 2
-ENABLE_TICKS = ENABLE / TICK
-SWITCH_TICK = 16 + 32 * RESIDUE_WARM
+REFERENCE_DUTY = 7
 
 
-def clock_time(tick, clock):
-    """Time of a point tick bench ticks after zero, on a clock that runs clock times slower from SWITCH_TICK on."""
-    if tick <= SWITCH_TICK or clock == 1:
-        return tick * TICK
-    return (SWITCH_TICK + (tick - SWITCH_TICK) * clock) * TICK
-
-
-def clock_source(stop, clock):
-    """The bench clock as PWL corners: 100 ps edges, high for the first half of each tick.
-
-    The warm-up conversions run at the bench tick and the clock slows at the start of the
-    conversion in which the first level is applied.
-    """
-    corners = []
-    tick = 0
-    while clock_time(tick, clock) < stop:
-        start, length = clock_time(tick, clock), clock_time(tick + 1, clock) - clock_time(tick, clock)
-        corners += [(start, "0"), (start + 100e-12, "{clkhigh}"), (start + length / 2, "{clkhigh}"),
-                    (start + length / 2 + 100e-12, "0")]
-        tick += 1
-    lines = ["vclk clks 0 pwl("]
-    lines += [f"+ {time * 1e9:.4f}n {value}" for time, value in corners]
-    return lines + ["+ )"]
-
-
-def residue_reads(clock, count):
+def residue_reads(duty, count):
     """Control lines that append, for each level, the residue just before P1E falls and at P1's fall."""
-    lines = [f"let tick = {TICK * clock * 1e9:g}n", "let half = v(pvdd)[0] / 2", "let k = 0",
+    lines = [f"let tick = {TICK * 1e9:g}n", "let half = v(pvdd)[0] / 2", "let k = 0",
              f"while k < {count}", f"  let fall = k + {RESIDUE_WARM + 2}",
              "  meas tran tearly when v(xdut.p1e)=$&half fall=$&fall",
              "  meas tran tlate when v(xdut.p1)=$&half fall=$&fall",
-             "  let tread = tearly - 0.1n", "  let tsample = tlate - 16 * tick",
+             "  let tread = tearly - 0.1n", f"  let tsample = tlate - {16 + duty} * tick",
              "  meas tran earlyp find v(xdut.outp) at=$&tread", "  meas tran earlyn find v(xdut.outn) at=$&tread",
              "  meas tran latep find v(xdut.outp) at=$&tlate", "  meas tran laten find v(xdut.outn) at=$&tlate",
              "  let early = earlyp - earlyn", "  let late = latep - laten",
              "  meas tran vinp find v(srcp) at=$&tsample", "  meas tran vinn find v(srcn) at=$&tsample",
-             "  let vin = vinp - vinn", f"  set row = \"{clock} $&vin\""]
+             "  let vin = vinp - vinn", f"  set row = \"{duty} $&vin\""]
     for index in range(1, 7):
         lines += [f"  meas tran b find v(t1_{index}) at=$&tread", "  set row = \"$row $&b\""]
     lines += ["  set row = \"$row $&early $&late\"", "  echo $row >> residue.txt", "  let k = k + 1", "end"]
     return lines
 
 
-def residue_body(clock, levels=RESIDUE_LEVELS):
-    """Sources, analysis and residue reads of one residue run; a slower clock replaces the pins' clock."""
-    def stamp(tick, edge):
-        return f"{(clock_time(ENABLE_TICKS + tick, clock) + 0.1e-9 * edge) * 1e9:.4f}n"
+def residue_body(duty, levels=RESIDUE_LEVELS):
+    """Sources, analysis and residue reads of one residue run at duty code duty (bias code 7).
 
-    steps = [(0, differential(WARM_LEVEL))]
-    steps += [(3 + (RESIDUE_WARM + index) * 32 + CHANGE_TICK, differential(code)) for index, code in enumerate(levels)]
+    The input steps at tick 7 of each conversion, which lies in phi1 at every duty code.
+    """
+    steps = schedule(levels, warm=RESIDUE_WARM)
     falls = RESIDUE_WARM + len(levels) + 1
-    stop = clock_time(ENABLE_TICKS + 3 + falls * 32, clock) + 5e-9
-    lines = clock_source(stop, clock) if clock != 1 else []
+    stop = FIRST_TICK + falls * PERIOD + 5e-9
+    lines = [f"v{name} {name} 0 {{vdd}}" for name, bit in (("d2", 4), ("d1", 2), ("d0", 1)) if duty & bit]
     lines += ["", "* input steps at tick 7 of each conversion"]
-    lines += pwl("srcp", "srcp", steps, 1, stamp) + pwl("srcn", "srcn", steps, -1, stamp)
+    lines += pwl("srcp", "srcp", steps, 1) + pwl("srcn", "srcn", steps, -1)
     bits = " ".join(f"v(t1_{index})" for index in range(1, 7))
-    header = " ".join(["clock", "vin"] + [f"t1_{index}" for index in range(1, 7)] + ["early", "late"])
+    header = " ".join(["duty", "vin"] + [f"t1_{index}" for index in range(1, 7)] + ["early", "late"])
     lines += ["", f".save v(xdut.p1) v(xdut.p1e) v(xdut.outp) v(xdut.outn) v(srcp) v(srcn) v(pvdd) {bits}",
               OPTIONS, transient(stop), ".control", "run", "echo figures from the schematic of every block",
               f"echo \"{header}\" > residue.txt"]
-    return lines + residue_reads(clock, len(levels)) + [".endc"]
-
-
-def quick_deck():
-    lines = ["blapipe quick: 4 DC levels at code centres, b = 7, D = 0, design gains",
-             "* written by python3 -m benches.decks quick; edit the generator, not this file",
-             ".include benches/pins.inc", ""]
-    return "\n".join(lines + body(convert_post.QUICK_LEVELS) + [".end"]) + "\n"
-
-
-WRITERS = {"quick": quick_deck}
-
-
-def main(argv):
-    if len(argv) != 2 or argv[1] not in WRITERS:
-        print(f"usage: python3 -m benches.decks {'|'.join(WRITERS)}", file=sys.stderr)
-        return 2
-    path = Path(__file__).resolve().parent.parent / "benches" / f"{argv[1]}.sp"
-    path.write_text(WRITERS[argv[1]]())
-    print(f"decks: {path} written")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    return lines + residue_reads(duty, len(levels)) + [".endc"]

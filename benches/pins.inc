@@ -25,7 +25,11 @@ ven ens 0 pwl(0 0 40n 0 40.1n {enhigh})
 ren ens en 50
 rinp srcp vinp 50
 rinn srcn vinn 50
-xdut vdd 0 vinp vinn vrefp vrefn vcm clk en vdd vdd vdd 0 0 0
+* duty code pins, 0 unless a bench sets them
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+xdut vdd 0 vinp vinn vrefp vrefn vcm clk en vdd vdd vdd d2 d1 d0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6
 + t3_1 t3_2 t3_3 t3_4 t3_5 t3_6 t3_7 t3_8 t3_9 t3_10 t3_11 t3_12 t3_13 t3_14 t3_15 cko blapipe

@@ -1,7 +1,13 @@
-"""Residue bench: the stage-1 residue at the bench clock and at a four times slower one, side by side."""
+"""Residue bench: the stage-1 residue at duty code 0 and at duty code 7 side by side.
+
+At duty code 7 phi1 lasts 22 ticks against 15, which settles stage 1 to about 4e-5 of its
+step at slow, a tenth of the limit or better, so that run is the settled reference.
+"""
 import sys
 
 from benches import decks, parallel, residue_post
+
+DUTIES = (0, decks.REFERENCE_DUTY)
 
 
 def main():
@@ -9,24 +15,19 @@ def main():
     if files is None:
         return 2
     header, netlist, folder = files
-    levels = decks.RESIDUE_LEVELS
-    share = len(levels) // decks.SLOWER_RUNS
-    groups = {"bench": (1, levels)}
-    groups.update({f"slower{index + 1}": (decks.SLOWER, levels[index * share:(index + 1) * share])
-                   for index in range(decks.SLOWER_RUNS)})
-    jobs = {name: parallel.deck(f"blapipe residue at {clock} times the tick", header, netlist, decks.residue_body(clock, codes))
-            for name, (clock, codes) in groups.items()}
+    jobs = {f"duty{duty}": parallel.deck(f"blapipe residue at duty code {duty}", header, netlist, decks.residue_body(duty))
+            for duty in DUTIES}
     if not parallel.simulate(folder, jobs, "residue"):
         return 1
 
-    # Join the tables, the slower runs' rows in the bench run's order.
+    # Join the tables, the duty code 0 run first
     tables = [(folder / name / "residue.txt").read_text().splitlines() if (folder / name / "residue.txt").is_file() else []
-              for name in groups]
+              for name in jobs]
     if not all(len(table) > 1 for table in tables):
         print("residue: a run wrote no residue table", file=sys.stderr)
         return 1
-    (folder / "residue.txt").write_text("\n".join(tables[0] + sum((table[1:] for table in tables[1:]), [])) + "\n")
-    print("residue: figures from the schematic of every block, bias code 7, duty code 0")
+    (folder / "residue.txt").write_text("\n".join(tables[0] + tables[1][1:]) + "\n")
+    print("residue: figures from the schematic of every block, bias code 7, duty codes 0 and 7")
     return residue_post.main()
 
 

@@ -1,8 +1,8 @@
 """Stage-1 residue figures from the residue bench's table.
 
-The bench writes one row per level and clock: the clock's slow-down factor, the sampled
-differential input, the six stage-1 decisions, and the residue 0.1 ns before P1E falls
-(early) and at P1's fall (late). Stage 2 holds the early residue.
+The bench writes one row per level and duty code: the duty code, the sampled differential
+input, the six stage-1 decisions, and the residue 0.1 ns before P1E falls (early) and at P1's
+fall (late). Stage 2 holds the early residue. The duty code 7 rows are the settled reference.
 """
 import os
 import sys
@@ -13,23 +13,25 @@ import numpy as np
 from benches.records import read_table
 from model.recombine import VR
 
-COLUMNS = ["clock", "vin", "t1_1", "t1_2", "t1_3", "t1_4", "t1_5", "t1_6", "early", "late"]
+REFERENCE_DUTY = 7
+
+COLUMNS = ["duty", "vin", "t1_1", "t1_2", "t1_3", "t1_4", "t1_5", "t1_6", "early", "late"]
 
 
 def read(path):
-    """Rows of the bench clock and of the slower clock, level by level."""
+    """Rows at duty code 0 and at the reference duty code, level by level."""
     rows = read_table(path, COLUMNS, 4)
-    fast, slow = rows[rows[:, 0] == 1], rows[rows[:, 0] != 1]
-    if len(fast) < 2 or len(fast) != len(slow) or len(fast) + len(slow) != len(rows):
-        raise ValueError(f"{path}: expected the same levels at the bench clock and at one slower clock")
-    if not np.allclose(fast[:, 1], slow[:, 1], atol=1e-4):
-        raise ValueError(f"{path}: the two clocks converted different levels")
-    return fast, slow
+    short, settled = rows[rows[:, 0] == 0], rows[rows[:, 0] == REFERENCE_DUTY]
+    if len(short) < 2 or len(short) != len(settled) or len(short) + len(settled) != len(rows):
+        raise ValueError(f"{path}: expected the same levels at duty code 0 and at duty code {REFERENCE_DUTY}")
+    if not np.allclose(short[:, 1], settled[:, 1], atol=1e-4):
+        raise ValueError(f"{path}: the two duty codes converted different levels")
+    return short, settled
 
 
-def settling_pct(fast, slow):
-    """Largest difference of the early residue between the two clocks, in % of 1 V."""
-    return float(np.max(np.abs(fast[:, 8] - slow[:, 8]))) * 100
+def settling_pct(short, settled):
+    """Largest difference of the early residue between the two duty codes, in % of 1 V."""
+    return float(np.max(np.abs(short[:, 8] - settled[:, 8]))) * 100
 
 
 def stage_gain(rows, vdd):
@@ -48,15 +50,15 @@ def main():
         vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not 0.9 < vdd < 1.5:
             raise ValueError("SIGNOFF_VDD is not set to a supply voltage")
-        fast, slow = read(folder / "residue.txt")
-        gain, offset = stage_gain(fast, vdd)
+        short, settled = read(folder / "residue.txt")
+        gain, offset = stage_gain(short, vdd)
     except ValueError as error:
         print(f"residue_post: {error}", file=sys.stderr)
         return 1
-    print(f"err_pct = {settling_pct(fast, slow):.4g}")
+    print(f"err_pct = {settling_pct(short, settled):.4g}")
     print(f"gain1 = {gain:.4f}")
     print(f"offset1_mv = {offset * 1e3:.3g}")
-    print(f"late_shift_mv = {float(np.max(np.abs(fast[:, 9] - fast[:, 8]))) * 1e3:.3g}")
+    print(f"late_shift_mv = {float(np.max(np.abs(short[:, 9] - short[:, 8]))) * 1e3:.3g}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Static bench: 64 DC levels in eight parallel converter runs, and a wake run from power-down.
+"""Static bench: 64 DC levels in four converter runs side by side, the first after a wake hold.
 
 Runs as a signoff command bench: it writes its decks from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 the converter's parent cells, runs ngspice on each in a folder of its own under $SIGNOFF_DIR,
@@ -11,19 +11,22 @@ import numpy as np
 from benches import convert_post, decks, parallel
 
 STATIC_CODES = [int(round(6 + index * 244 / 63)) for index in range(64)]
-RUNS = 8
+RUNS = 4
 WAKE_CODE = 140
-WAKE_CONVERSIONS = 18
+WAKE_HOLD = 1.5e-6
 SETTLED = 3
+WAKE_CONVERSIONS = int(round(WAKE_HOLD / decks.PERIOD)) + SETTLED
+SETTLE_CONVERSIONS = 3
 
 
-def wake_body(preset):
-    """Input held at the wake code from power-down, sense capacitors preset; EN rises at 40 ns."""
-    level = decks.differential(WAKE_CODE)
-    lines = [f"vsrcp srcp 0 {{vcm{level / 2:+.7f}}}", f"vsrcn srcn 0 {{vcm{-level / 2:+.7f}}}"]
-    lines += [f".ic {node}={value}" for node, value in preset] + [""]
-    count = WAKE_CONVERSIONS + 1
-    return lines + decks.capture(count, decks.stop_time(count))
+def groups():
+    """Levels of each run: every fourth static code."""
+    return [STATIC_CODES[index::RUNS] for index in range(RUNS)]
+
+
+def wake_body(codes):
+    """Input held at the wake code from EN rising for the wake hold and three conversions, then the levels."""
+    return decks.body(codes, warm=WAKE_CONVERSIONS, warm_level=WAKE_CODE)
 
 
 def wake_time(samples, enable):
@@ -45,30 +48,34 @@ def main():
     if files is None:
         return 2
     header, netlist, folder = files
-    jobs = {}
-    for index in range(RUNS):
-        codes = STATIC_CODES[index::RUNS]
-        jobs[f"levels{index + 1}"] = parallel.deck(f"blapipe static levels, run {index + 1}", header, netlist, decks.body(codes))
-    jobs["wake"] = parallel.deck("blapipe wake at code 140", header, netlist, wake_body([]))
+    levels = groups()
+    jobs = {"wake": parallel.deck(f"blapipe wake at code {WAKE_CODE} and static levels, run 1", header, netlist, wake_body(levels[0]))}
+    for index, codes in enumerate(levels[1:], start=2):
+        body = decks.body(codes, warm=SETTLE_CONVERSIONS)
+        jobs[f"levels{index}"] = parallel.deck(f"blapipe static levels, run {index}", header, netlist, body)
     if not parallel.simulate(folder, jobs, "static"):
         return 1
 
     found = []
-    for index in range(RUNS):
-        levels = [decks.differential(code) for code in STATIC_CODES[index::RUNS]]
-        rows = convert_post.read(folder / f"levels{index + 1}" / "decisions.txt")
-        found += convert_post.codes(rows, levels)[0]
+    try:
+        for name, codes in zip(jobs, levels):
+            rows = convert_post.read(folder / name / "decisions.txt")
+            found += convert_post.codes(rows, [decks.differential(code) for code in codes])[0]
+            if name == "wake":
+                samples = convert_post.sample_codes(rows)[:WAKE_CONVERSIONS]
+    except ValueError as error:
+        print(f"static: {error}", file=sys.stderr)
+        return 1
     err, inl = convert_post.errors(found)
-    samples = convert_post.sample_codes(convert_post.read(folder / "wake" / "decisions.txt"))
     wake, tail = wake_time(samples, decks.ENABLE)
-    print("static: figures from the schematic of every block, bias code 7, duty code 0, design gains")
+    print("static: figures from the schematic of every block, stand-in codes: bias code 7, duty code 0, design gains")
     for expected, got in sorted(found):
         print(f"level {expected:3d}: code {got:3d}")
     print(f"err_lsb = {err:g}")
     print(f"inl_lsb = {inl:g}")
     print(f"wake codes: {' '.join(str(code) for _, code in samples)}")
     if wake is None:
-        print(f"static: the wake run had not settled by its end (last codes {tail})")
+        print(f"static: the wake run had not settled by the end of its hold (last codes {tail})")
         wake = samples[-1][0] - decks.ENABLE
     print(f"wake_us = {wake * 1e6:.4g}")
     print(f"wake_code_error = {abs(int(np.median(tail)) - WAKE_CODE)}")

@@ -266,3 +266,115 @@ followed. Its cases and their status:
        ``make convert``.
      - ``make quick``.
      - done
+
+A review of the landed netlists, with blocks replayed at slow on the converter's own waveforms
+and whole-converter runs at tt on inputs the benches did not use (R-11 to R-17), and a review
+of version 3 of the plan (V-1 to V-5) followed. Version 3 holds every fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 22 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R-11
+     - Stage 2's bootstrapped switch (cb 9u) did not turn on after the first conversion at
+       slow: gate minus input read -0.63 V 0.3 ns before PT2 fell. The turn-on device pulled
+       the pass gate toward the boost capacitor's bottom plate, which floats once the
+       discharge phase has ended, and the hold-off device charged that plate instead.
+     - blocking
+     - The pass gate is held off from VDD through a CK device and a G device in series, so
+       nothing feeds the floating bottom plate while the turn-on device starts the gate.
+     - ``make bootsw_phases``: gate minus input 0.3 ns before the phase falls in every
+       conversion, both switch sizes, phases from the clock generator, stage-2 load, every
+       corner.
+     - STATUS_R11
+   * - R-12
+     - The OTA output common mode sat 100 to 130 mV above VCM at slow and fell about 40 mV a
+       conversion, so the stage-2 sub-ADC read d2 = -2 for -1 and the flash saturated.
+     - blocking at slow
+     - STATUS_R12_FIX
+     - Output common mode against time from EN in the converter, every corner; the first
+       valid code at every corner.
+     - STATUS_R12
+   * - R-13
+     - PT2 = OR(P1E, G0) dropped for 0.85 ns (tt) and 1.40 ns (slow) after each G0 fall, with
+       P1 rising inside it, so stage 2's bottom plates picked up part of the previous
+       stage-2 output.
+     - serious
+     - PT2 is decoded from the phase state, high from tick 0 through phi1.
+     - ``make clkgen``: no low pulse on PT2 from tick 0 to the end of phi1, every corner,
+       D = 0 and 7.
+     - STATUS_R13
+   * - R-14
+     - The same switch did not turn off cleanly at slow: the boost node dropped to 0.6 V and
+       VDD reached G for about 10 ns.
+     - moderate
+     - With R-11: the hold-off path now lifts the pass gate from VDD, not from the sagging top
+       plate.
+     - With R-11: G back at VSS in every off phase.
+     - STATUS_R14
+   * - R-15
+     - The flash read one step toward mid-scale with its residue 20 to 40 mV past a
+       threshold, after L1's slow rise into 21 comparators pulled the OTA output down.
+     - serious
+     - Comparators that hold their decision in their own latch, with input devices that keep
+       their channels through the clock edge; the flash latches before CKO and holds.
+     - ``make flash``: 16 levels whose stage-2 residue lies 10 to 40 mV either side of a flash
+       threshold, the residue read 0.1 ns before L1 rises, every corner.
+     - STATUS_R15
+   * - R-16
+     - A run that powered down for 300 ns and woke stopped with 'timestep too small' 6.3 ns
+       after EN rose, at the first L1 edge.
+     - moderate
+     - Cause to be found.
+     - The wake run of the static bench at every corner.
+     - STATUS_R16
+   * - R-17
+     - ``make quick`` printed signoff's figure line but not the codes, and its deck read
+       101 and 221 where the convert bench read its levels exactly.
+     - use
+     - The short run is the convert bench's own command with four levels (same circuit,
+       options and capture), and ``make quick`` prints its codes.
+     - ``make quick`` on a fresh clone.
+     - STATUS_R17
+   * - V-1
+     - With held latches a capture of T2 at tick 8 reads the precharged comparators (d2 = -3).
+     - blocking
+     - T1 and T3 are captured on CKO's rising edge (tick 8), T2 on its falling edge (tick 24).
+     - Convert, static and alternating benches read T2 after CKO falls; the logic bench with
+       every D.
+     - STATUS_V1
+   * - V-2
+     - L2 rising before stage 2's top plates open lets the tails' channel charge leave the
+       OTA output while stage 2 still samples.
+     - serious
+     - L2 rises only after PT2 has fallen, on the half-tick edge.
+     - ``make clkgen``: margin of L2 after PT2 at every corner; convert at every corner.
+     - STATUS_V2
+   * - V-3
+     - Static segments that start from power-down convert their first levels while the
+       converter still wakes.
+     - serious
+     - One run a corner holds code 140 from EN for 1.5 us and three conversions (the wake
+       figure), the other three start their levels after three warm-up conversions.
+     - Static bench.
+     - STATUS_V3
+   * - V-4
+     - At half cost a 90-minute CI does not close.
+     - serious
+     - CI budget 100 minutes (hard 120); function at every corner from the static bench;
+       faults aimed at short benches; residue reference at duty code 7.
+     - ``doc/runtimes.md``, CI total and core use.
+     - STATUS_V4
+   * - V-5
+     - The device budget did not add up, and an MDAC with static gate drives needs more than
+       170 devices.
+     - moderate
+     - MDAC up to 225, every block listed, 1,250 in all, 46 iterations a ns.
+     - Device count by block in ``doc/runtimes.md``.
+     - STATUS_V5

@@ -21,7 +21,7 @@ def write(path, levels, shifts=None):
     lines = [" ".join(convert_post.COLUMNS)]
     previous = (0, 0, 8)
     for edge, (level, now) in enumerate(zip(levels + [levels[-1]], digits + [digits[-1]])):
-        d2, d3 = previous[1], previous[2]
+        d2, d3 = now[1], previous[2]
         if edge > 0 and edge - 1 in shifts:
             d3 = min(max(d3 + shifts[edge - 1], 0), 15)
         row = [edge, edge * 1e-7, level, VDD] + thermometer(now[0], 6, 3) + thermometer(d2, 6, 3) + thermometer(d3, 15, 0)
@@ -92,24 +92,3 @@ def test_over_range_missing_fails(tmp_path):
     write(tmp_path / "d.txt", list(convert_post.LEVELS) + [0.55])
     with pytest.raises(ValueError):
         convert_post.over_range(convert_post.read(tmp_path / "d.txt"))
-
-
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "decisions.txt", list(convert_post.LEVELS))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert convert_post.main(["convert_post"]) == 0
-    out = capsys.readouterr().out
-    assert "err_lsb = 0" in out and "inl_lsb = 0" in out
-
-
-def test_main_fails_without_file(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert convert_post.main(["convert_post"]) == 1
-
-
-def test_main_short_run_levels(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "decisions.txt", [((level + 0.5) / 128 - 1) * 0.5 for level in convert_post.QUICK_LEVELS])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert convert_post.main(["convert_post", "--quick"]) == 0
-    out = capsys.readouterr().out
-    assert "level 160: code 160" in out and "err_lsb = 0" in out

@@ -22,17 +22,18 @@ def test_pwl_sides_are_opposite():
     assert "{vcm-0.1708984}" in plus[-2] and "{vcm+0.1708984}" in minus[-2]
 
 
-def test_quick_deck_reads_every_level():
-    text = decks.quick_deck()
+def test_body_reads_every_conversion():
+    text = "\n".join(decks.body([40, 100, 160, 220]))
     assert f"while k <= {decks.WARM + 6}" in text
     assert text.count("meas tran b find") == 27
-    assert text.startswith("blapipe quick")
+    assert text.count("at=$&tlate") == 6 and text.count("at=$&tread") == 22
 
 
 def test_levels_split_over_the_runs():
     from benches import convert_bench
-    groups = [decks.CONVERT_LEVELS[index::convert_bench.RUNS] for index in range(convert_bench.RUNS)]
+    groups = convert_bench.level_groups(False)
     assert sorted(sum(groups, [])) == decks.CONVERT_LEVELS == list(range(8, 256, 16))
+    assert convert_bench.level_groups(True) == [[40, 100, 160, 220]]
 
 
 def test_convert_bench_needs_signoff(monkeypatch):

@@ -35,3 +35,18 @@ def test_static_levels():
 def test_main_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert static_bench.main() == 2
+
+
+def test_levels_split_over_four_runs():
+    groups = static_bench.groups()
+    assert len(groups) == 4 and all(len(group) == 16 for group in groups)
+    assert sorted(sum(groups, [])) == sorted(static_bench.STATIC_CODES)
+
+
+def test_wake_run_holds_its_code_through_the_hold():
+    from benches import decks
+    assert static_bench.WAKE_CONVERSIONS == 18
+    steps = decks.schedule([6, 22], warm=static_bench.WAKE_CONVERSIONS, warm_level=static_bench.WAKE_CODE)
+    assert steps[0] == (0.0, decks.differential(140))
+    assert steps[1][0] == pytest.approx(decks.FIRST_TICK + 18 * decks.PERIOD + 7 * decks.TICK)
+    assert steps[1][0] - decks.ENABLE > static_bench.WAKE_HOLD

@@ -5,13 +5,70 @@ simulations shared it are marked as loaded. All figures come from schematic simu
 
 ## Whole-converter cost
 
-The target is at most 0.5 s of CPU per simulated ns for the whole converter at tt (stretch
-0.3). It is not met. The best setting that runs through at every corner costs about 1.15 s/ns
-on an unloaded machine and 1.4 s/ns when eight runs share it, 2.3 to 2.8 times the target.
+The cost of the whole converter is compared side by side, because absolute times here vary by
+40 % between runs and with the load. `make cost` runs the first 300 ns of the short first look
+(power-up, EN at 40 ns, levels 40 and 100 at tt) under `/usr/bin/time` and prints the CPU time
+(user plus system), the Newton iterations per simulated ns and the accepted time points per
+tick, with the MOS devices of each block of the top level. The earlier circuit was run with
+the same bench files from a work tree at its last landed state, at the same time.
 
-Each figure below is ngspice's analysis time (`rusage all`) divided by the simulated time, on a
-development deck of the whole converter that runs 300 ns from power-up (EN rises at 40 ns) and
-converts a DC level at code 100.5, unless the row says otherwise.
+| circuit | MOS | iterations / ns | points / tick | rejected / tick | CPU | against the earlier circuit |
+|---|---|---|---|---|---|---|
+| earlier (set-reset comparators, dynamic counter, old decode) | 1,636 | 70.6 | 41.3 | 8.2 | 420.1 s | 1 |
+| this release | 1,246 | 64.5 | 44.2 | 7.5 | 299.8 s | 0.71 |
+
+The batch ran on a loaded machine (load average about 20), so the seconds are 1.3 times those
+of an idle machine; the ratio is the figure. The target is 0.5 (stretch 0.35), and it is
+missed: the device count fell by 24 % and the iterations by 9 %, but the time points did not
+move, because they are set by the pulse clock's breakpoints and the switching that follows
+each CLK edge, not by how many devices switch.
+
+Devices by block (this release, `make cost`):
+
+| block | MOS |
+|---|---|
+| comparators, 27 x 16 (`subadc` x 2, `flash`) | 432 |
+| MDACs, 2 x 208 | 416 |
+| clock generator | 249 |
+| OTA core (`ota`, `cmfb`, `biasdac`, VCMI switch) | 90 |
+| sampling switches, 4 x 10 | 40 |
+| steering (`share`) | 15 |
+| ladder | 4 |
+| total | 1,246 |
+
+The clock generator alone (`signoff sim long/longruns.toml clkgen_cost`, tt, 300 ns, one batch
+on a loaded machine) took 108.8 s of CPU in its earlier form (372 MOS, 40.6 points a tick,
+68.4 iterations a ns) and 50.6 s in this one (249 MOS, 43.6 points a tick, 61.9 iterations a
+ns). With a sine bench clock through 50 ohm and the converter's 1 ns maximum step the new
+generator stops at 138.6 ns with 'timestep too small' (the earlier one at 44.5 ns); with a
+0.1 ns maximum step it runs through at 36.0 points a tick and 55.1 iterations a ns (46.7 s).
+The squaring buffer has no breakpoint to place its edges, so a step of about 0.3 ns crosses it
+and the latches behind it at once. A whole converter on the old generator with a sine clock
+stopped at 9.7 ns, during the supply ramp (cost bench, tt). The converter benches therefore
+keep the 100 ps pulse clock.
+
+### Out of reach without a change of plan
+
+The cost is the product of the device count, the Newton iterations per simulated ns and about
+10 us of CPU per device and iteration. This release reaches 0.71 of the earlier circuit with
+1,246 devices (the budget is 1,250) and 64.5 iterations a ns (budget 46). The three recorded
+attempts at the iterations are: the sine bench clock, which stops at a 1 ns maximum step with
+both clock generators and needs a 0.1 ns step, which costs more points than it saves; looser
+truncation control (trtol, xmu, gear; table below), which stopped five of six runs within
+300 ns; and the synchronous, then static, clock generator, whose carry chain adds about 3
+points a tick. The best figure stays 0.71 and is printed as unmet on the pending list
+(convert_runtime).
+
+The figures that `rusage all` prints as analysis time are elapsed time, not CPU time: on a
+loaded machine they include the wait for a core. The tables below were made with it before
+this was known, so their s/ns columns are elapsed seconds per simulated ns, and they compare
+only with runs made at the same load.
+
+### Earlier settings (elapsed time)
+
+Each figure below is ngspice's analysis time (`rusage all`, elapsed) divided by the simulated
+time, on a development deck of the earlier converter that runs 300 ns from power-up (EN rises at
+40 ns) and converts a DC level at code 100.5, unless the row says otherwise.
 
 | circuit, clock and options | result | accepted / rejected points | iterations | load time | s/ns |
 |---|---|---|---|---|---|
@@ -34,39 +91,12 @@ vntol=1e-5 klu cshunt=1e-17` with a 1 ns maximum step and the 100 ps pulse clock
 that cshunt adds to every node is far below the estimated wire loads. The power-down and AC
 benches keep gear with reltol 1e-4, and klu stays out of them because it breaks `.noise`.
 
-Where the time goes: a Newton iteration costs about 17 ms for the 1,624 MOS devices of the
-converter, almost all of it in device evaluation (about 88 %), and each 3.125 ns tick needs
-about 40 time points because every clock edge starts a chain of switching events (phase
-drivers, decode logic, reference switches, 27 comparators regenerating twice a conversion).
-Looser tolerances stop with "timestep too small" at such events, which have no breakpoint. The
-synchronous clock generator took 70 devices out and put every edge on one CLK edge, and the
-sine clock halved the time points but raised the iterations per point and stopped at fast.
-The device count of the comparators (41 % of the devices), the MDACs (27 %) and the clock
-generator (23 %) is the lever left. A flash with shared stage-2 comparators cost more devices
-than it saved, and transmission-gate force multiplexers in the MDACs (92 devices fewer) made
-the simulator stop more often (`doc/failures.md`).
-
-### Out of reach without a change of plan
-
-The cost is the product of three numbers: about 70 Newton iterations per simulated ns (220 a
-tick), 1,624 MOS devices, and about 10.5 us of CPU per device and iteration (17 ms an
-iteration). At 70 iterations per ns, 0.5 s/ns leaves room for about 680 devices, which the 27
-comparators alone use (675). Keeping all 1,624 devices needs the iterations cut to about 29
-per ns, two per accepted time point at the 13 points per ns (41 a tick) that the clock edges'
-switching chains take, where a point now needs about five. Three attempts are recorded: the
-synchronous clock generator with a sine bench clock (0.97 s/ns, but stopped at fast), looser
-step control (up to a quarter fewer iterations, but five of six runs stopped), and
-transmission-gate force multiplexers in the MDACs (92 devices fewer, more stops). The best
-figure that runs through at every corner stays 1.15 s/ns at tt (the synchronous clock
-generator with the pulse clock and the converter options, in the table above), and it is
-printed as unmet on the pending list (convert_runtime).
-
 ## Options that loosen the step control
 
 Each row below ran the quick deck's first 300 ns at tt (power-up, EN at 40 ns, two
 conversions) with the converter options plus the ones named, on a loaded machine, so compare
-the iterations rather than the seconds. The deck is `benches/quick.sp` with its `.tran` cut to
-300 ns and `rusage all` added.
+the iterations rather than the seconds. The deck was the earlier circuit's plain deck of the
+short first look with its `.tran` cut to 300 ns and `rusage all` added.
 
 | added to the converter options | result | iterations | accepted / rejected points |
 |---|---|---|---|
