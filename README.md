@@ -68,10 +68,11 @@ a comment. The gm/ID curves at the three corners (`tables/plot.py`):
 | D2 D1 D0 | in | duty code D, phi1 = 15 + D ticks |
 | F1, F1T1..F1T6, F2, F2T1..F2T6 | in | force the stage 1 or stage 2 DAC to a thermometer code |
 | T1_1..T1_6, T2_1..T2_6, T3_1..T3_15 | out | latched decisions of stage 1, stage 2 and the flash |
-| CKO | out | 10 MHz conversion clock, rising at tick 8 |
+| CKO | out | 10 MHz conversion clock, rising at tick 8 and falling at tick 24 |
 
-The decisions are captured on the rising edge of CKO. At edge k, T1 holds the stage-1 digit of
-sample k, and T2 and T3 hold the stage-2 and flash digits of sample k - 1. The output word is
+T1 and T3 are captured on the rising edge of CKO and T2 on its falling edge. At rising edge
+k, T1 holds the stage-1 digit of sample k and T3 the flash digit of sample k - 1; at the falling
+edge that follows, T2 holds the stage-2 digit of sample k. The output word is
 
     word = floor(4 (128 + 32 d1 + (32/G1) d2 + (16/(G1 G2)) (d3 - 7.5)))
 
@@ -87,11 +88,14 @@ with d1 and d2 the thermometer counts less 3, d3 the flash count and G1, G2 the 
 | 16+D | gap | | hold; OTA reset |
 | 17+D .. 31 | phi2 | sample the input | amplify with the OTA |
 
-Top plates open half a tick (one CLK falling edge) before bottom plates. The stage-2 sub-ADC
-latches half a tick before the end of phi1, once stage 2's top plates have opened, and the
-stage-1 sub-ADC and the flash half a tick before the end of phi2, while the OTA still drives
-their inputs. Every edge follows a CLK edge through a synchronous tick counter. The duty code
-must change only on the rising CKO edge.
+Top plates open half a tick (one CLK falling edge) before bottom plates. Each comparator
+precharges while its latch clock is low and holds its decision in its own latch while the clock
+is high. L1 (stage-1 sub-ADC and flash) rises half a tick before the end of phi2, while the OTA
+still drives the flash, and falls in the gap after phi1, so d1 holds through stage 1's amplify
+phase and the flash decision through CKO's rise. L2 (stage-2 sub-ADC) rises half a tick before
+the end of phi1, after stage 2's top plates have opened (PT2), and falls in the gap at tick 0.
+Every edge follows a CLK edge through the clock generator's static counter and phase latches.
+The duty code must change only on the rising CKO edge.
 
 After EN rises the clock generator starts on the next falling CLK edge. The sample taken at
 the end of the first conversion is not valid (a code read 4 LSB high at tt, while the common-mode
@@ -101,57 +105,46 @@ mid-scale warm-up conversion before their levels.
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet). The table gives the figures of the
-CI run of this release (`signoff run signoff/blapipe.toml` on a clean clone, 115 minutes on
-8 cores, the planted fault included); `signoff sim` runs one bench at one corner, as the make targets do. Tables per corner are written to
-`build/signoff/blapipe/spec/table.md` by each run.
+Figures come from the schematic (no block is drawn yet). Rows marked CI come from the CI run
+of this release (`signoff run signoff/blapipe.toml` on a clean clone); the others from
+`signoff sim` of the same bench and corner on the same circuit. Tables per corner are written
+to `build/signoff/blapipe/spec/table.md` by each run, and `signoff/pending` lists every open
+row with its figure and reason.
 
 | row | limit | result | corner | run | status |
 |---|---|---|---|---|---|
-| function_tt, code error over 16 levels | <= 1 LSB | 0 LSB | tt | convert bench | met (schematic) |
-| function, every corner | <= 1 LSB | 0 / 8 / 1 LSB | tt / slow / fast | convert bench | missed at slow |
-| function_mismatch, 5 samples, offset removed | <= 1 LSB | 0.69, 0.94, 0, 0 LSB; sample 5 stops with a simulator error at 398.3 ns | tt | convert bench | open |
-| memory, input alternating +-0.6 FS (DR-1) | <= 1 LSB | 0 LSB | tt | alternate bench | met (schematic) |
-| stability_dm | >= 60 deg | 67.9 / 68.4 / 66.7 deg | tt / slow / fast | loop bench | met (schematic) |
-| stability_cm | >= 45 deg | 53.9 / 52.6 / 56.2 deg | tt / slow / fast | loop bench | met (schematic) |
-| OTA gain at rest and at +-0.25 V a side (target) | >= 50 dB slow, >= 46 dB fast | 61.8, 59.4 / 61.2, 59.5 / 58.7, 50.4 dB | slow / tt / fast | loop bench | met (schematic) |
-| startup | <= 0.5 us | 0.036 / 0.014 / 0.012 us | slow / tt / fast | startup bench | met (schematic) |
-| pd_current, EN low, CLK running | <= 10 uA | 2.32 uA | fast | pd bench | met on the schematic without the retained logic, which is not built |
-| power, b = 7, near-Nyquist sine | <= 3.2 mW | 0.516 mW (0.484 supply, 0.032 references) | tt | power bench | met (schematic) |
-| residue | <= 0.25 % | not measured: both slower-clock runs stop with a simulator error at 621.5 ns | slow | residue bench | open |
+| function_tt, code error over 16 levels | <= 1 LSB | CI_FUNCTION_TT | tt | convert bench, CI | CI_FUNCTION_TT_STATUS |
+| function, 64 levels at every corner | <= 1 LSB | not in CI for its run time (`make static`); the short run reads its 4 levels within 1 LSB at tt and exactly at slow | | `make quick` | open |
+| function_mismatch, 5 samples, offset removed | <= 1 LSB | CI_MISMATCH | tt | convert bench, CI | CI_MISMATCH_STATUS |
+| memory, input alternating +-0.6 FS (DR-1) | <= 1 LSB | CI_MEMORY | tt | alternate bench, CI | CI_MEMORY_STATUS |
+| residue, duty code 0 against duty code 7 | <= 0.25 % | CI_RESIDUE | slow | residue bench, CI | CI_RESIDUE_STATUS |
+| stability_dm | >= 60 deg | 68.4 / 69.0 / 67.4 deg | tt / slow / fast | loop bench | met (schematic) |
+| stability_cm | >= 45 deg | 51.1 / 50.2 / 52.3 deg | tt / slow / fast | loop bench | met (schematic) |
+| OTA gain at rest and at +-0.25 V a side (target) | >= 50 dB slow, >= 46 dB fast | 60.9, 59.2 / 61.6, 59.3 / 58.3, 49.6 dB | tt / slow / fast | loop bench | met (schematic) |
+| startup | <= 0.5 us | 0.028 / 0.091 / 0.015 us | tt / slow / fast | startup bench | met (schematic) |
+| pd_current, EN low, CLK running | <= 10 uA | 2.28 uA | fast | pd bench | met on the schematic without the retained logic, which is not built |
+| power, b = 7, near-Nyquist sine | <= 3.2 mW | 0.550 mW (0.518 supply, 0.032 references) | tt | power bench | met (schematic) |
 | static, wake, agreement | | not in CI for its run time (`make static`) | | | open |
 | sndr, logic and flow rows | | not built | | | open |
 
-Inputs 0.55 V beyond either end of the range read codes 2 and 253 (alternate bench at tt), and
-at the design gains codes 0, 1, 254 and 255 are never produced (see Status). The stage-1 gain
-fitted to the residue before P1E falls reads 4.00 at slow (residue bench, bench-clock run)
-against Cs/Cf = 4.2, and read 4.08 at tt on the previous OTA. With the converter's own loads
-in place of lumped ones, the loop gain's worst margins at tt rise to 76.1 deg differential and
-60.5 deg common mode (`make loop_loads`, AC part only). The comparator thresholds move about
-2 mV per mV of input common mode at the outer taps (`make comparator_cm`).
+The whole converter has 1,246 MOS devices and costs 0.71 of the earlier circuit's CPU time on
+the same deck (`make cost`, one batch with the earlier circuit, `doc/runtimes.md`).
 
 ## Status
 
-The converter meets function_tt in CI: every one of the 16 levels reads its own code at the
-typical corner. It does not yet meet the specification, and `signoff run` ends in SIGNOFF
-OPEN, with every failing row listed in `signoff/pending` with its figure and reason.
+The converter does not yet meet the specification, and `signoff run` ends in SIGNOFF OPEN,
+with every failing row listed in `signoff/pending` with its figure and reason.
 
-- **Slow corner.** At slow the flash saturates with the sign of the stage-2 digit in most
-  conversions (8 LSB), as if stage 2 sampled about zero in place of the stage-1 residue.
-  The cause is open.
-- **Run time and simulator stops.** The whole converter costs about 1.15 s of CPU per
-  simulated ns at tt against a target of 0.5 (`doc/runtimes.md`). The convert, power, residue
-  and alternating benches run in CI; the static bench does not fit and runs as `make static`.
-  Some converter runs stop with "timestep too small" when a Newton iterate turns NaN
-  (`doc/failures.md`). Such a run fails its bench at once, because signoff takes no figure
-  from a command that printed a stop: the fifth mismatch sample and both slower-clock residue
-  runs at slow stop this way. The cost target is out of reach without a change of plan
-  (`doc/runtimes.md`).
-- **Latch clocks.** L1 and L2 are driven by the gates that time them, so L1 rises in about
-  3 ns at tt into its 21 comparators. Buffered latch clocks were tried and taken out: with
-  their sharp edges the alternating run read 3 LSB, most likely from a harder kick on the
-  OTA output, which was not measured (`doc/failures.md`). The comparators' kickback is the
-  part to measure and mend first.
+- **Simulator stops.** Converter runs stop with "timestep too small" at the rise of L1, when
+  21 held latches regenerate at once (`doc/failures.md`, converter). STOP_REMEDY
+- **Slow corner.** The fixes of the common-mode feedback and of stage 2's sampling switch
+  bring the short run's four levels to their exact codes at slow, where the earlier circuit
+  read 8 LSB off. The function row takes the static bench's 64 levels at every corner, which
+  runs outside CI (`make static`) and has not been run on this release.
+- **Run time.** The cost is 0.71 of the earlier circuit against a target of 0.5: the device
+  count fell by 24 %, but the time points, which follow the pulse clock's edges, did not. A
+  sine bench clock stops at the converter's 1 ns maximum step (`doc/runtimes.md`). The static
+  bench therefore stays outside CI.
 - **End codes.** With stage gains above 4 the flash runs out before full scale, and with
   G1 G2 below 16 mid-range codes are skipped, so not every code is produced over the
   search's landings (`doc/design_review.rst`, R-6).
@@ -167,16 +160,19 @@ judges every bench against the locked limits of the specification; only a run wh
 is `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failure is on the pending list).
 
 Convert four DC levels (codes 40, 100, 160 and 220) at the typical corner and print their
-codes, in about a quarter of an hour:
+codes, in about 10 minutes on an idle machine. It is the convert bench's own command with four
+levels in one run, so it has the same circuit, options and capture:
 
     make quick
 
-The 16-level convert bench of the function rows runs at tt with `make convert` (two runs
-side by side, about half an hour), and the static bench with its 64 levels and wake run at
-every corner with `make static` (about 200 core-minutes a corner). `make comparator_cm`
-prints the comparator thresholds against input common mode at every corner,
-`make loop_loads` the loop gain with the converter's own loads at tt, and `make clkgen` the
-clock generator's edge times and margins at every corner.
+The 16-level convert bench of function_tt runs at tt with `make convert` (two runs side by
+side, about 20 minutes), and the static bench with its 64 levels and wake hold at every corner
+with `make static` (four runs a corner, the longest 3.7 us of simulated time). `make cost`
+times the first 300 ns of the short run and prints the devices of each block, `make flash`
+checks the flash decisions of levels placed 10 to 40 mV from their thresholds at every corner,
+`make comparator_cm` prints the comparator thresholds against input common mode at every
+corner, `make loop_loads` the loop gain with the converter's own loads at tt, and
+`make clkgen` the clock generator's edge times and margins at every corner.
 
 Run the tests and the whole sign-off (the command CI runs):
 

@@ -144,6 +144,34 @@ schematic simulations at the corner named.
   kickback onto the OTA output is the part to measure and mend before the latch clocks are
   sharpened.
 
+- **Internal nodes named like ports.** Two internal nodes of the static clock generator
+  were called p1 and p2, and SPICE names ignore case, so they were the ports P1 and P2 and P1
+  fell at tick 24. They were renamed.
+- **Refresh lost at start-up.** The latch that ends the every-tick CMFB refresh was set while
+  the counter rippled from 31 to 0 at start-up, because the count passed through 30, so the
+  first conversion's refresh was lost (CR duty 0.075). CKO was added to its set path.
+- **Latches open together on sine edges.** With the clock NAND driving latch gates directly, a
+  sine bench clock's slow edges held neighbouring latches open at the same time. Both clock
+  phases now come from inverters.
+- **P1E and PT2 late at slow.** At slow and duty code 0 the ripple from 15 to 16 and the
+  duty compare took more than half a tick, so P1E and PT2 fell after P1. Faster counter
+  stages, lighter compare inputs and the top count bit moved next to the output fixed it
+  (PT2 at tick 15.85, P1E at 16.02, P1 at 16.27, slow).
+- **Slow phase edges.** Stacked gates drove 370 fF phase loads, and P1 rose 1.6 ns after its
+  CLK edge at tt. The drivers were resized; P1 still rises 1.3 ns (tt) to 2.3 ns (slow) after
+  its edge, which is open.
+- **Floating keeper node.** The internal node of a clocked keeper was kicked to -0.39 V. A
+  weak NOR keeper with the reset replaced it.
+- **Power-down leakage.** The static generator draws 1.09 uA in power-down at fast, about
+  twice its share, because it has twice the earlier generator's transistor width. Open.
+- **Sine bench clock.** With a sine clock through 50 ohm and the converter's 1 ns maximum
+  step, the clock generator alone stops at a CLK edge with 'timestep too small' (the static
+  one at 138.6 ns, the earlier one at 44.5 ns), and a whole converter on the earlier generator
+  stopped at 9.7 ns. Capacitance on stack nodes, a slower buffer, gear and a tighter trtol did
+  not help. The sine has no breakpoints, so one step of about 0.3 ns crosses the squaring
+  buffer and the latches behind it. It runs through with a 0.1 ns maximum step, which costs
+  more points than the sine saves, so the benches keep the pulse clock.
+
 ## MDAC
 
 - **Force multiplexers as transmission gates not taken.** Replacing the six library
@@ -227,3 +255,15 @@ schematic simulations at the corner named.
   row without a value (the fifth mismatch sample in CI) and cost CI up to three runs' time. A
   stopped run now fails its bench at once. The slower-clock residue runs run their power-up and
   warm-up at the bench clock and slow down only for the converted levels.
+- **Held latches fired together.** The first converter runs with the held-latch
+  comparators stopped with 'timestep too small' at the same point of a conversion, 146.2,
+  246.2, 446.3, 546.7 or 746.2 ns into the run (tt, mismatch samples at tt, and the residue
+  run at slow), each 0.9 ns after the CLK edge on which L1 rises, while 21 latches regenerate
+  at once. The comparator's latch nodes carried no wire load. Replayed from the start of the
+  fastest-failing run (a mismatch sample at tt, stopped at 146.2 ns), the run went through
+  170 ns with 2 fF on each latch node and 1 fF on each switch node, and also with cshunt
+  raised to 1e-16, with gear, or with a 0.2 ns maximum step. The wire loads, which the layout
+  will have, are now in the comparator.
+- **Earlier cuts in the converter.** An earlier cut of the static clock generator stopped the
+  300 ns cost deck at 146.3 ns, and at 246 ns with the earlier OTA core; the earlier circuit
+  itself stopped the flash-margin run at 1.294 us (tt). These are the same stop as above.

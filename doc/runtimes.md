@@ -39,7 +39,7 @@ Devices by block (this release, `make cost`):
 The clock generator alone (`signoff sim long/longruns.toml clkgen_cost`, tt, 300 ns, one batch
 on a loaded machine) took 108.8 s of CPU in its earlier form (372 MOS, 40.6 points a tick,
 68.4 iterations a ns) and 50.6 s in this one (249 MOS, 43.6 points a tick, 61.9 iterations a
-ns). With a sine bench clock through 50 ohm and the converter's 1 ns maximum step the new
+ns; measured on a cut whose P1E and P2EB drivers were up to twice as wide). With a sine bench clock through 50 ohm and the converter's 1 ns maximum step the new
 generator stops at 138.6 ns with 'timestep too small' (the earlier one at 44.5 ns); with a
 0.1 ns maximum step it runs through at 36.0 points a tick and 55.1 iterations a ns (46.7 s).
 The squaring buffer has no breakpoint to place its edges, so a step of about 0.3 ns crosses it
