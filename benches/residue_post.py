@@ -10,10 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.decks import REFERENCE_DUTY
 from benches.records import read_table
 from model.recombine import VR
-
-REFERENCE_DUTY = 7
 
 COLUMNS = ["duty", "vin", "t1_1", "t1_2", "t1_3", "t1_4", "t1_5", "t1_6", "early", "late"]
 

@@ -269,7 +269,10 @@ followed. Its cases and their status:
 
 A review of the landed netlists, with blocks replayed at slow on the converter's own waveforms
 and whole-converter runs at tt on inputs the benches did not use (R-11 to R-17), and a review
-of version 3 of the plan (V-1 to V-5) followed. Version 3 holds every fix.
+of version 3 of the plan (V-1 to V-5) followed. Version 3 holds every fix. The version-3 cells
+were built and assembled (commit 6044c91), but the assembled converter stops in the simulator at
+an L1 rise, so the sign-off still runs the earlier cells; a status that names the version-3
+cells speaks of them alone.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +295,7 @@ of version 3 of the plan (V-1 to V-5) followed. Version 3 holds every fix.
      - ``make bootsw_phases``: gate minus input 0.3 ns before the phase falls in every
        conversion, both switch sizes, phases from the clock generator, stage-2 load, every
        corner.
-     - fixed in the cell; ``make bootsw_phases`` was run during the design on the earlier clock generator, and its figures are not recorded in this release, so open
+     - open: fixed in the version-3 switch, whose phase bench and figures are not in this release
    * - R-12
      - The OTA output common mode sat 100 to 130 mV above VCM at slow and fell about 40 mV a
        conversion, so the stage-2 sub-ADC read d2 = -2 for -1 and the flash saturated.
@@ -300,7 +303,7 @@ of version 3 of the plan (V-1 to V-5) followed. Version 3 holds every fix.
      - Refresh capacitors as large as the sense capacitors, so each refresh halves the error; output-side refresh switches led by wide PMOS, so their charge stays off CMC; a dummy on CMC that takes back the control-side switch charge; control devices at L = 0.5 um, whose smaller gate capacitance on CMC no longer multiplies a change of the control voltage by 2.6.
      - Output common mode against time from EN in the converter, every corner; the first
        valid code at every corner.
-     - open: the short first look reads its four levels exactly at slow (``make quick``, schematic), where the earlier circuit read 8 LSB off; the common mode against time is not run on the assembled converter. A trial that also held each refresh four ticks past the gap (a local copy of the clock generator, not assembled) kept it within 10 mV from 225, 200 and 180 ns after EN at slow, tt and fast
+     - open: the version-3 converter reads the short run's four levels exactly at slow (``make quick``, schematic), where the earlier cells read 8 LSB off; the common mode against time is not run on it. A trial that also held each refresh four ticks past the gap (a local copy of the clock generator, not assembled) kept it within 10 mV from 225, 200 and 180 ns after EN at slow, tt and fast
    * - R-13
      - PT2 = OR(P1E, G0) dropped for 0.85 ns (tt) and 1.40 ns (slow) after each G0 fall, with
        P1 rising inside it, so stage 2's bottom plates picked up part of the previous
@@ -309,7 +312,7 @@ of version 3 of the plan (V-1 to V-5) followed. Version 3 holds every fix.
      - PT2 is decoded from the phase state, high from tick 0 through phi1.
      - ``make clkgen``: no low pulse on PT2 from tick 0 to the end of phi1, every corner,
        D = 0 and 7.
-     - met on the schematic: PT2 stays above 1.06 V from tick 1 to tick 15.2 + D at every corner and duty codes 0 and 7 (``make clkgen``, pulse and sine clock, run on a cut of the generator whose P1E and P2EB drivers were up to twice as wide)
+     - met by the version-3 clock generator on the schematic: PT2 stays above 1.06 V from tick 1 to tick 15.2 + D at every corner and duty codes 0 and 7 (``make clkgen``, pulse and sine clock, run on a cut of the generator whose P1E and P2EB drivers were up to twice as wide)
    * - R-14
      - The same switch did not turn off cleanly at slow: the boost node dropped to 0.6 V and
        VDD reached G for about 10 ns.
@@ -317,7 +320,7 @@ of version 3 of the plan (V-1 to V-5) followed. Version 3 holds every fix.
      - With R-11: the hold-off path now lifts the pass gate from VDD, not from the sagging top
        plate.
      - With R-11: G back at VSS in every off phase.
-     - fixed in the cell with R-11; figures not recorded in this release, so open
+     - open: with R-11
    * - R-15
      - The flash read one step toward mid-scale with its residue 20 to 40 mV past a
        threshold, after L1's slow rise into 21 comparators pulled the OTA output down.
@@ -326,14 +329,14 @@ of version 3 of the plan (V-1 to V-5) followed. Version 3 holds every fix.
        their channels through the clock edge; the flash latches before CKO and holds.
      - ``make flash``: 16 levels whose stage-2 residue lies 10 to 40 mV either side of a flash
        threshold, the residue read 0.1 ns before L1 rises, every corner.
-     - open: ``make flash`` is built and its measurement tested; it is not run on this release
+     - open: ``make flash`` is built and its measurement tested; on the earlier cells it stopped at 1.294 us (tt), and it was not run on the version-3 cells
    * - R-16
      - A run that powered down for 300 ns and woke stopped with 'timestep too small' 6.3 ns
        after EN rose, at the first L1 edge.
      - moderate
      - Cause to be found.
      - The wake run of the static bench at every corner.
-     - open: the same stop was met in every converter bench of the assembled circuit at the L1 rise (``doc/failures.md``, converter); the wake run is not run
+     - open: every converter bench of the version-3 cells stopped the same way at an L1 rise (``doc/failures.md``, converter); the wake run is not run
    * - R-17
      - ``make quick`` printed signoff's figure line but not the codes, and its deck read
        101 and 221 where the convert bench read its levels exactly.
@@ -341,21 +344,21 @@ of version 3 of the plan (V-1 to V-5) followed. Version 3 holds every fix.
      - The short run is the convert bench's own command with four levels (same circuit,
        options and capture), and ``make quick`` prints its codes.
      - ``make quick`` on a fresh clone.
-     - done: ``make quick`` printed levels 40, 100, 160 and 220 as codes 40, 100, 161 and 220 at tt (schematic)
+     - done: ``make quick`` prints the codes from the convert bench's command; on the version-3 cells it printed 40, 100, 161 and 220 at tt (schematic)
    * - V-1
      - With held latches a capture of T2 at tick 8 reads the precharged comparators (d2 = -3).
      - blocking
      - T1 and T3 are captured on CKO's rising edge (tick 8), T2 on its falling edge (tick 24).
      - Convert, static and alternating benches read T2 after CKO falls; the logic bench with
        every D.
-     - built: the benches read T2 0.3 ns after CKO falls; the logic is not built
+     - built: the benches read T2 0.3 ns after CKO falls (the earlier cells hold T2 there too); the logic is not built
    * - V-2
      - L2 rising before stage 2's top plates open lets the tails' channel charge leave the
        OTA output while stage 2 still samples.
      - serious
      - L2 rises only after PT2 has fallen, on the half-tick edge.
      - ``make clkgen``: margin of L2 after PT2 at every corner; convert at every corner.
-     - met on the schematic: L2 rises 317, 513 and 214 ps after PT2 falls at tt, slow and fast (``make clkgen``, the same cut)
+     - met by the version-3 clock generator on the schematic: L2 rises 317, 513 and 214 ps after PT2 falls at tt, slow and fast (``make clkgen``, the same cut)
    * - V-3
      - Static segments that start from power-down convert their first levels while the
        converter still wakes.
@@ -363,18 +366,18 @@ of version 3 of the plan (V-1 to V-5) followed. Version 3 holds every fix.
      - One run a corner holds code 140 from EN for 1.5 us and three conversions (the wake
        figure), the other three start their levels after three warm-up conversions.
      - Static bench.
-     - built in the static bench, which runs as ``make static`` and is not run on this release
+     - built in the static bench, which runs as ``make static`` and was not run in this release
    * - V-4
      - At half cost a 90-minute CI does not close.
      - serious
      - CI budget 100 minutes (hard 120); function at every corner from the static bench;
        faults aimed at short benches; residue reference at duty code 7.
      - ``doc/runtimes.md``, CI total and core use.
-     - open: the cost is 0.71 of the earlier circuit (``doc/runtimes.md``), so the static bench stays outside CI
+     - open: the version-3 cells cost 0.71 of the earlier cells (``doc/runtimes.md``) and are not in sign-off, so the static bench stays outside CI
    * - V-5
      - The device budget did not add up, and an MDAC with static gate drives needs more than
        170 devices.
      - moderate
      - MDAC up to 225, every block listed, 1,250 in all, 46 iterations a ns.
      - Device count by block in ``doc/runtimes.md``.
-     - met: 1,246 MOS (comparators 27 x 16, MDACs 2 x 208, clock generator 249, OTA core 90, switches 4 x 10, steering 15, ladder 4; ``make cost``); 64.5 iterations a ns against 46 is open
+     - met by the version-3 cells: 1,246 MOS (comparators 27 x 16, MDACs 2 x 208, clock generator 249, OTA core 90, switches 4 x 10, steering 15, ladder 4; ``make cost``); 64.5 iterations a ns against 46 is open

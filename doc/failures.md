@@ -255,15 +255,17 @@ schematic simulations at the corner named.
   row without a value (the fifth mismatch sample in CI) and cost CI up to three runs' time. A
   stopped run now fails its bench at once. The slower-clock residue runs run their power-up and
   warm-up at the bench clock and slow down only for the converted levels.
-- **Held latches fired together.** The first converter runs with the held-latch
-  comparators stopped with 'timestep too small' at the same point of a conversion, 146.2,
-  246.2, 446.3, 546.7 or 746.2 ns into the run (tt, mismatch samples at tt, and the residue
-  run at slow), each 0.9 ns after the CLK edge on which L1 rises, while 21 latches regenerate
-  at once. The comparator's latch nodes carried no wire load. Replayed from the start of the
-  fastest-failing run (a mismatch sample at tt, stopped at 146.2 ns), the run went through
-  170 ns with 2 fF on each latch node and 1 fF on each switch node, and also with cshunt
-  raised to 1e-16, with gear, or with a 0.2 ns maximum step. The wire loads, which the layout
-  will have, are now in the comparator.
+- **Held latches fired together.** Every converter bench of the assembled version-3 cells
+  (commit 6044c91) stopped with 'timestep too small' at the same point of a conversion, 146.2,
+  246.2, 346.2, 446.3, 546.7, 646.2 or 746.2 ns into the run (tt, mismatch samples at tt, and the
+  residue run at slow). At tt that point lies 0.9 ns after the CLK edge on which L1 rises
+  (tick 31.5, CKO at tick 8.18), while 21 latches regenerate at once. Replayed on the nominal
+  tt run and on two mismatch samples: 2 fF on each latch node and 1 fF on each switch node
+  carried one sample past its stop at 146 ns but stopped the nominal run at 146.2 ns; 5 fF and
+  3 fF stopped it at 346.2 ns and the other run at 646.2 ns; gear stopped it and a sample at
+  346.2 ns; xmu = 0.3 at 246.3 ns; cshunt = 1e-16 at 46.5 ns; a 0.5 ns maximum step at 146.2 ns.
+  Each remedy moves the stop to another conversion, so the cause lies in the switching at the
+  L1 rise and is open. The sign-off keeps the earlier cells until it is found.
 - **Earlier cuts in the converter.** An earlier cut of the static clock generator stopped the
   300 ns cost deck at 146.3 ns, and at 246 ns with the earlier OTA core; the earlier circuit
   itself stopped the flash-margin run at 1.294 us (tt). These are the same stop as above.

@@ -9,13 +9,14 @@ The cost of the whole converter is compared side by side, because absolute times
 40 % between runs and with the load. `make cost` runs the first 300 ns of the short first look
 (power-up, EN at 40 ns, levels 40 and 100 at tt) under `/usr/bin/time` and prints the CPU time
 (user plus system), the Newton iterations per simulated ns and the accepted time points per
-tick, with the MOS devices of each block of the top level. The earlier circuit was run with
-the same bench files from a work tree at its last landed state, at the same time.
+tick, with the MOS devices of each block of the top level. The cells in sign-off and the
+version-3 cells (commit 6044c91, not in sign-off because the assembled converter stops at an L1
+rise, `doc/failures.md`) were run with the same bench files at the same time.
 
 | circuit | MOS | iterations / ns | points / tick | rejected / tick | CPU | against the earlier circuit |
 |---|---|---|---|---|---|---|
-| earlier (set-reset comparators, dynamic counter, old decode) | 1,636 | 70.6 | 41.3 | 8.2 | 420.1 s | 1 |
-| this release | 1,246 | 64.5 | 44.2 | 7.5 | 299.8 s | 0.71 |
+| in sign-off (set-reset comparators, dynamic counter, multiplexer decode) | 1,636 | 70.6 | 41.3 | 8.2 | 420.1 s | 1 |
+| version-3 cells | 1,246 | 64.5 | 44.2 | 7.5 | 299.8 s | 0.71 |
 
 The batch ran on a loaded machine (load average about 20), so the seconds are 1.3 times those
 of an idle machine; the ratio is the figure. The target is 0.5 (stretch 0.35), and it is
@@ -23,7 +24,7 @@ missed: the device count fell by 24 % and the iterations by 9 %, but the time po
 move, because they are set by the pulse clock's breakpoints and the switching that follows
 each CLK edge, not by how many devices switch.
 
-Devices by block (this release, `make cost`):
+Devices by block of the version-3 cells (`make cost`):
 
 | block | MOS |
 |---|---|
@@ -36,22 +37,22 @@ Devices by block (this release, `make cost`):
 | ladder | 4 |
 | total | 1,246 |
 
-The clock generator alone (`signoff sim long/longruns.toml clkgen_cost`, tt, 300 ns, one batch
-on a loaded machine) took 108.8 s of CPU in its earlier form (372 MOS, 40.6 points a tick,
+The clock generator alone (a cost bench of the version-3 generator against the earlier one,
+tt, 300 ns, one batch on a loaded machine, not kept in this release) took 108.8 s of CPU in its earlier form (372 MOS, 40.6 points a tick,
 68.4 iterations a ns) and 50.6 s in this one (249 MOS, 43.6 points a tick, 61.9 iterations a
 ns; measured on a cut whose P1E and P2EB drivers were up to twice as wide). With a sine bench clock through 50 ohm and the converter's 1 ns maximum step the new
 generator stops at 138.6 ns with 'timestep too small' (the earlier one at 44.5 ns); with a
 0.1 ns maximum step it runs through at 36.0 points a tick and 55.1 iterations a ns (46.7 s).
 The squaring buffer has no breakpoint to place its edges, so a step of about 0.3 ns crosses it
-and the latches behind it at once. A whole converter on the old generator with a sine clock
-stopped at 9.7 ns, during the supply ramp (cost bench, tt). The converter benches therefore
+and the latches behind it at once. A whole converter with the earlier generator and the other
+version-3 cells stopped at 9.7 ns with a sine clock, during the supply ramp (cost bench, tt). The converter benches therefore
 keep the 100 ps pulse clock.
 
 ### Out of reach without a change of plan
 
 The cost is the product of the device count, the Newton iterations per simulated ns and about
-10 us of CPU per device and iteration. This release reaches 0.71 of the earlier circuit with
-1,246 devices (the budget is 1,250) and 64.5 iterations a ns (budget 46). The three recorded
+10 us of CPU per device and iteration. The version-3 cells reach 0.71 of the cells in sign-off
+with 1,246 devices (the budget is 1,250) and 64.5 iterations a ns (budget 46). The three recorded
 attempts at the iterations are: the sine bench clock, which stops at a 1 ns maximum step with
 both clock generators and needs a 0.1 ns step, which costs more points than it saves; looser
 truncation control (trtol, xmu, gear; table below), which stopped five of six runs within
@@ -128,17 +129,30 @@ the step and the clock tree, counter and decode switch.
 | loop (AC, eight runs, DC sweeps) | CI, 3 corners | | about 30 s a corner | |
 | startup | CI, 3 corners | 2 transients | about 2 min a corner | |
 | pd | CI, fast | 2 x 250 ns, gear 1e-4 | about 20 min | 2.32 uA |
-| convert, two runs of 8 levels side by side | CI, 3 corners and 5 mismatch samples | 2 x 1.08 us | about 2 x 25 min a corner (loaded) | |
+| convert, two runs of 8 levels side by side | CI, tt and 5 mismatch samples | 2 x 1.13 us | about 2 x 25 min a set (loaded) | T2 read at tick 24 adds 50 ns |
 | power | CI, tt | 0.75 us | 17 min (loaded) | 0.516 mW |
-| residue, a bench-clock run and two slower-clock runs of 4 levels side by side | CI, slow | 1.15 us, and 2 x 2.25 us with the clock four times slower after 250 ns | about 60 min (loaded) | the slower runs stop in every attempt |
+| residue, 8 levels at duty code 0 and at duty code 7 side by side | CI, slow | 2 x 1.15 us | about 2 x 25 min (loaded), estimated | replaces the slower-clock runs, which stopped in every attempt |
 | alternate, the alternating run and a run beyond both ends side by side | CI, tt | 1.28 us and 0.48 us | about 30 min (loaded) | |
-| static, eight runs of 8 levels and a wake run side by side | `make static` | 8 x 1.08 us and 1.9 us a corner | about 200 min a corner | too long for CI |
+| static, a wake run and three runs of 16 levels side by side | `make static` | 3.7 us and 3 x 2.2 us a corner | about 180 core-minutes a corner, estimated | too long for CI |
 | comparator_cm, 12 bisection passes | `make comparator_cm` | 12 x 115 ns | 150 to 230 s a corner | |
 | loop_loads, AC part | `make loop_loads`, tt | | about 5 min | |
-| quick, 4 levels | `make quick` | 0.68 us | about 13 min | |
+| quick, 4 levels, the convert bench's command | `make quick` | 0.73 us | about 13 min | |
+| cost, 300 ns of the quick levels | `make cost` | 0.3 us | about 5 min | |
+| flash, 16 levels near flash thresholds | `make flash`, 3 corners | 1.9 us | about 35 min a corner | stopped at 1.294 us at tt |
 | bootsw | `make bootsw` | 256 samples | 7 min | bootsw and mdac only |
 
 ## The CI total
+
+The function row now takes the static bench's 64 levels, so the convert bench runs only for
+function_tt and the five mismatch samples: six sets of two runs in place of eight, and the
+residue bench two runs of 1.15 us in place of the three of up to 2.25 us. From the per-bench
+times above this is about 90 to 100 minutes for the whole of `.ci/run` on 8 cores with the
+planted fault (an estimate; the run of this release on a clean clone was not timed to its
+end). The static bench would add about 550 core-minutes at the present cost, which takes CI
+past its 120-minute limit, so it runs as `make static` and its rows stay on the pending list.
+With the version-3 cells at 0.71 of the cost it would still add about 390 core-minutes.
+
+### Earlier CI runs
 
 The plan budgets 180 core-minutes. At the cost above, the whole-converter benches in CI take
 about 500 core-minutes: 8 convert sets of about 45 core-minutes, the residue bench's three
