@@ -145,9 +145,10 @@ levels 40, 100, 160 and 220 as 40, 100, 161 and 220 at tt and exactly at slow, w
 above read 8 LSB off (`make quick`, schematic). Its loop bench read 68.4, 69.0 and 67.4 deg
 differential and 51.1, 50.2 and 52.3 deg common-mode margin, its start-up 0.028, 0.091 and
 0.015 us, at tt, slow and fast; power 0.550 mW at tt and power-down current 2.28 uA at fast
-(`signoff sim` of each bench). Every longer converter run of it stopped with "timestep too
-small" at an L1 rise, 146 to 746 ns into the run, so it is not in sign-off (`doc/failures.md`,
-converter).
+(`signoff sim` of each bench; these runs came before the latch wire loads of that commit were
+added). Every longer converter run of it stopped with "timestep too small" at an L1 rise, 146
+to 746 ns into the run, with and without those loads, so it is not in sign-off
+(`doc/failures.md`, converter).
 
 ## Status
 
