@@ -88,6 +88,25 @@ schematic simulations at the corner named.
 - **Comparator bench steps.** `tran 10p` forced a 10 ps step (runs over 8 minutes); `>` in a
   control block is redirection (use `gt`); `max(a, b)` of two scalars is not their maximum.
 
+- **Held-line kick of a tail-switched held latch.** With 15 flash and 6 held comparators on a
+  170 fF held line and a 1 ns clock edge, the line's difference moved 23 mV and its common mode
+  109 mV within 1 ns at slow, and the flash read four steps toward mid-scale at +0.3 V. The
+  input devices form their channels when the tail falls, and that charge comes from the line.
+  Open.
+- **Inputs on VSS behind two clocked switches.** This version-3 variant (the one assembled in
+  commit 6044c91) keeps the input channels through precharge and hold, which brought the kick
+  below 10 mV and the outer-tap shift to 44 to 52 mV for 30 mV at slow. Its threshold spread at
+  tt was 15 mV with a 100 ps clock edge and 30 to 70 mV with 1 to 3 ns edges, because the
+  latch conducts before the inputs have built a difference and the two switches' threshold
+  mismatch acts as a skew on a slow edge. It needs latch edges near 100 ps.
+- **Larger input pairs (4/1 um).** The spread fell to 5.2 mV (middle taps) and 9 mV (outer) at
+  tt, but the pairs kicked the ladder taps (28 threshold errors at slow) and would put about
+  48 fF a device on the OTA output while held. Not taken.
+- **Source degeneration and tail size.** 1.5 and 3 kOhm rppd resistors on each input cut the
+  outer shift at slow only from 60 to 58 and 55 mV and slowed the decision from 0.91 to 1.09
+  and 1.24 ns. Tails of 8 to 16 um and inputs with L = 1 to 1.5 um left the shift at 60 mV.
+  Not taken.
+
 ## Clock generator
 
 - **Slow-corner operating point failed** ("timestep too small" with parked flops at -40 C).
@@ -184,6 +203,13 @@ schematic simulations at the corner named.
 
 ## Sampling switch bench
 
+- **Sampling switch on the converter's phases (R-11, R-14).** The pass gate was held off from
+  the top plate by a G-gated device, which stayed on while CK rose and charged the floating
+  bottom plate through the turn-on device, and left the pass gate low at turn-off. A pull-up
+  from VDD gated by CK alone turned both sizes on but put 1.44 V across a device pair at slow.
+  With a G-gated device in series the pass device stays on until G has fallen with the top
+  plate, and the pass gate then returns to VDD (version-3 switch, 10 MOS, worst terminal
+  voltage 1.41 V at fast).
 - **Slow-corner abort.** The bootsw distortion bench stops at slow with "timestep too small"
   on the supply node, about 2 ns after the bottom-plate short opens. Holding the DAC switches
   still did not help. The cause is open (see the converter entries below, which show the same
