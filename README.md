@@ -148,7 +148,9 @@ differential and 51.1, 50.2 and 52.3 deg common-mode margin, its start-up 0.028,
 (`signoff sim` of each bench; these runs came before the latch wire loads of that commit were
 added). Every longer converter run of it stopped with "timestep too small" at an L1 rise, 146
 to 746 ns into the run, with and without those loads, so it is not in sign-off
-(`doc/failures.md`, converter).
+(`doc/failures.md`, converter). Its comparator variant, with the inputs on VSS behind two
+clocked switches, was also found to spread its threshold by 30 to 70 mV with latch edges of 1 to
+3 ns (`doc/failures.md`, comparators).
 
 ## Status
 
