@@ -114,17 +114,17 @@ run, and `signoff/pending` lists every open row with its figure and reason.
 
 | row | limit | result | corner | run | status |
 |---|---|---|---|---|---|
-| function_tt, code error over 16 levels | <= 1 LSB | 0 LSB | tt | convert bench | met (schematic) |
+| function_tt, code error over 16 levels | <= 1 LSB | 0 LSB (CI run of this release) | tt | convert bench | met (schematic) |
 | function, 64 levels at every corner | <= 1 LSB | not in CI for its run time; the convert bench's 16 levels read 0 / 8 / 1 LSB | tt / slow / fast | convert bench, previous release | open |
-| function_mismatch, 5 samples, offset removed | <= 1 LSB | 0.69, 0.94, 0, 0 LSB; sample 5 stops with a simulator error at 398.3 ns | tt | convert bench | open |
+| function_mismatch, 5 samples, offset removed | <= 1 LSB | 0.69, 0.94, 0, 0 LSB; sample 5 stops with a simulator error at 398.3 ns (CI run of this release) | tt | convert bench | open |
 | memory, input alternating +-0.6 FS (DR-1) | <= 1 LSB | 0 LSB | tt | alternate bench | met (schematic) |
 | stability_dm | >= 60 deg | 67.9 / 68.4 / 66.7 deg | tt / slow / fast | loop bench | met (schematic) |
 | stability_cm | >= 45 deg | 53.9 / 52.6 / 56.2 deg | tt / slow / fast | loop bench | met (schematic) |
 | OTA gain at rest and at +-0.25 V a side (target) | >= 50 dB slow, >= 46 dB fast | 61.8, 59.4 / 61.2, 59.5 / 58.7, 50.4 dB | slow / tt / fast | loop bench | met (schematic) |
 | startup | <= 0.5 us | 0.036 / 0.014 / 0.012 us | slow / tt / fast | startup bench | met (schematic) |
-| pd_current, EN low, CLK running | <= 10 uA | 2.32 uA | fast | pd bench | met on the schematic without the retained logic, which is not built |
-| power, b = 7, near-Nyquist sine | <= 3.2 mW | 0.516 mW (0.484 supply, 0.032 references) | tt | power bench | met (schematic) |
-| residue, duty code 0 against duty code 7 | <= 0.25 % | the stage-1 gain fits at 4.00 against 4.2 at slow (bench-clock run of the previous release); the duty code 7 reference is new | slow | residue bench | open |
+| pd_current, EN low, CLK running | <= 10 uA | 2.32 uA (CI run of this release) | fast | pd bench | met on the schematic without the retained logic, which is not built |
+| power, b = 7, near-Nyquist sine | <= 3.2 mW | 0.516 mW, 0.484 supply (CI run of this release) | tt | power bench | met (schematic) |
+| residue, duty code 0 against duty code 7 | <= 0.25 % | not measured: the duty code 0 run stops with a simulator error at 899.2 ns (CI run of this release); the stage-1 gain fitted at 4.00 against 4.2 in the previous release | slow | residue bench | open |
 | static, wake, agreement | | not in CI for its run time (`make static`) | | | open |
 | sndr, logic and flow rows | | not built | | | open |
 
