@@ -6,7 +6,7 @@ CONFIG := signoff/blapipe.toml
 SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 LONG := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim long/longruns.toml
 
-.PHONY: setup tables test pytest signoff quick cost convert power alternate static residue bootsw comparator_cm loop_loads flash clkgen clean
+.PHONY: setup tables test pytest signoff quick cost convert power alternate static residue subadc bootsw comparator_cm loop_loads flash clkgen clean
 
 setup: $(VENV)/ready
 
@@ -49,6 +49,9 @@ static: setup
 
 residue: setup
 	$(SIM) residue --corner slow --samples 0
+
+subadc: setup
+	$(SIM) subadc --samples 0
 
 flash: setup
 	$(LONG) flash --samples 0

@@ -373,7 +373,7 @@ cells speaks of them alone.
      - CI budget 100 minutes (hard 120); function at every corner from the static bench;
        faults aimed at short benches; residue reference at duty code 7.
      - ``doc/runtimes.md``, CI total and core use.
-     - open: the version-3 cells cost 0.71 of the earlier cells (``doc/runtimes.md``) and are not in sign-off, so the static bench stays outside CI
+     - open: the planted fault now aims at subadc_thresholds, whose bench takes about 4 minutes a corner in place of the convert bench's 28-minute rerun; the version-3 cells cost 0.71 of the earlier cells (``doc/runtimes.md``) and are not in sign-off, so the static bench stays outside CI
    * - V-5
      - The device budget did not add up, and an MDAC with static gate drives needs more than
        170 devices.

@@ -47,7 +47,7 @@ converter stops in the simulator (see Status). The start-up search, its logic an
 | device tables | `tables/sweep.py` writes `tables/out/*.csv`; `tables/plot.py` draws `doc/gmid.png` |
 | model: recombination and ideal pipeline | `model/` (Python, numpy) |
 | tests of the model and measurements | `tests/` |
-| planted fault, applied by signoff to a copy | `tests/faults/subadc_swapped_taps.patch` (a sub-ADC comparator with its taps swapped; it must fail function_tt) |
+| planted fault, applied by signoff to a copy | `tests/faults/subadc_swapped_taps.patch` (a sub-ADC comparator with its taps swapped; it must fail subadc_thresholds) |
 | sign-off configuration | `signoff/blapipe.toml`, the locked limits `signoff/blapipe.limits.toml`, open items `signoff/pending`; runs outside CI in `long/longruns.toml` |
 | design review, failures and run times | `doc/design_review.rst`, `doc/failures.md`, `doc/runtimes.md` |
 | start-up calibration (to be built) | `doc/calibration.md` |
@@ -117,6 +117,7 @@ run, and `signoff/pending` lists every open row with its figure and reason.
 | function_tt, code error over 16 levels | <= 1 LSB | 0 LSB (CI run of this release) | tt | convert bench | met (schematic) |
 | function, 64 levels at every corner | <= 1 LSB | not in CI for its run time; the convert bench's 16 levels read 0 / 8 / 1 LSB | tt / slow / fast | convert bench, previous release | open |
 | function_mismatch, 5 samples, offset removed | <= 1 LSB | 0.69, 0.94, 0, 0 LSB; sample 5 stops with a simulator error at 398.3 ns (CI run of this release) | tt | convert bench | open |
+| subadc_thresholds, stage sub-ADC threshold error at VCM | <= 62 mV (VR/8) | 17.9 / 16.3 / 20.2 mV | tt / slow / fast | subadc bench (`signoff sim`) | met (schematic) |
 | memory, input alternating +-0.6 FS (DR-1) | <= 1 LSB | 0 LSB | tt | alternate bench | met (schematic) |
 | stability_dm | >= 60 deg | 67.9 / 68.4 / 66.7 deg | tt / slow / fast | loop bench | met (schematic) |
 | stability_cm | >= 45 deg | 53.9 / 52.6 / 56.2 deg | tt / slow / fast | loop bench | met (schematic) |
@@ -194,8 +195,9 @@ side, about 20 minutes), and the static bench with its 64 levels and wake hold a
 with `make static` (four runs a corner, the longest 3.7 us of simulated time). `make cost`
 times the first 300 ns of the short run and prints the devices of each block, `make flash`
 checks the flash decisions of levels placed 10 to 40 mV from their thresholds at every corner,
-`make comparator_cm` prints the comparator thresholds against input common mode at every
-corner, `make loop_loads` the loop gain with the converter's own loads at tt, and
+`make subadc` bisects the six stage sub-ADC thresholds on the ladder at every corner (about
+4 minutes a corner), `make comparator_cm` prints the comparator thresholds against input
+common mode at every corner, `make loop_loads` the loop gain with the converter's own loads at tt, and
 `make clkgen` the clock generator's edge times and margins at every corner.
 
 Run the tests and the whole sign-off (the command CI runs):

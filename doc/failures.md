@@ -87,6 +87,15 @@ schematic simulations at the corner named.
   than the gate (0.15/1 um against 1 um).
 - **Comparator bench steps.** `tran 10p` forced a 10 ps step (runs over 8 minutes); `>` in a
   control block is redirection (use `gt`); `max(a, b)` of two scalars is not their maximum.
+- **Balanced keepers at the operating point.** The first cut of the sub-ADC threshold bench
+  (`benches/subadc.sp`, 36 comparators) stopped with 'timestep too small' at 8.64 ns at slow,
+  before its first clock edge. The operating point leaves every output keeper exactly
+  balanced (QP = QN = 0.47 V), and over 0.5 ns steps the simulator turned that unstable
+  balance into an oscillation that grew about four times a step on VDD until the node
+  voltages were NaN. Four sub-ADCs (24 keepers) ran through and five stopped, and ideal
+  resistors in place of the rppd ladder stopped at the same time. A 0.05 ns maximum step or
+  trap ran through. The bench now latches 0.9 ns after its start, so that no keeper is held
+  balanced, and reads the second decision 50 ns later (all three corners run through).
 
 - **Held-line kick of a tail-switched held latch.** With 15 flash and 6 held comparators on a
   170 fF held line and a 1 ns clock edge, the line's difference moved 23 mV and its common mode

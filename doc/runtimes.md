@@ -129,6 +129,7 @@ the step and the clock tree, counter and decode switch.
 | loop (AC, eight runs, DC sweeps) | CI, 3 corners | | about 30 s a corner | |
 | startup | CI, 3 corners | 2 transients | about 2 min a corner | |
 | pd | CI, fast | 2 x 250 ns, gear 1e-4 | about 20 min | 2.32 uA |
+| subadc, 12 bisection passes of six thresholds | CI, 3 corners, and again under the planted fault | 12 x 56 ns | about 4 min a corner | 17.9 / 16.3 / 20.2 mV at tt / slow / fast |
 | convert, two runs of 8 levels side by side | CI, tt and 5 mismatch samples | 2 x 1.13 us | about 2 x 25 min a set (loaded) | T2 read at tick 24 adds 50 ns |
 | power | CI, tt | 0.75 us | 17 min (loaded) | 0.516 mW |
 | residue, 8 levels at duty code 0 and at duty code 7 side by side | CI, slow | 2 x 1.15 us | about 2 x 25 min (loaded), estimated | replaces the slower-clock runs, which stopped in every attempt |
