@@ -18,7 +18,7 @@ def body():
     """Input levels of the short first look, the converter options, and the simulator's counters."""
     steps = decks.schedule(convert_post.QUICK_LEVELS)
     lines = decks.pwl("srcp", "srcp", steps, 1) + decks.pwl("srcn", "srcn", steps, -1)
-    return lines + [decks.OPTIONS, decks.transient(STOP), ".control", "run", "rusage all", ".endc"]
+    return lines + [decks.OPTIONS, *decks.transient(STOP), ".control", "run", "rusage all", ".endc"]
 
 
 def counters(log):

@@ -1,4 +1,6 @@
 """Converter decks with DC input levels, for the convert and static benches."""
+from pathlib import Path
+
 from benches import convert_post
 from model.recombine import VR
 
@@ -53,9 +55,38 @@ def edges(levels, warm=WARM, beyond=()):
     return warm + len(levels) + len(beyond) + 2
 
 
-def transient(stop):
+# The clock generator's first tick 0 falls 15 CLK periods after the start of a run; L1 rises
+# on the CLK falling edge at tick 31.5 of each conversion (the first one 1.5 ticks after EN)
+# and L2 on the one at tick 15.5 + D.
+FRAME_START = 15 * TICK
+LATCH_WINDOW = (0.1e-9, 3.0e-9)
+LATCH_SPACING = 50e-12
+
+
+def latch_points(stop, duty=0):
+    """A source that only places time points every 50 ps while the comparators regenerate.
+
+    A trapezoidal step near twice a regenerating latch's time constant (about 40 ps) makes
+    the Newton matrix singular, and the next iterate leaves the range of the device models,
+    so the steps must stay short from each latch clock edge until the decisions are made.
+    """
+    times = []
+    start = FRAME_START - PERIOD
+    while start < stop:
+        for tick in (15.5 + duty, 31.5):
+            edge = start + tick * TICK
+            count = round((LATCH_WINDOW[1] - LATCH_WINDOW[0]) / LATCH_SPACING)
+            times += [edge + LATCH_WINDOW[0] + index * LATCH_SPACING for index in range(count + 1)]
+        start += PERIOD
+    points = [f"{time * 1e9:.3f}n {index % 2}u" for index, time in enumerate(sorted(t for t in times if 0 < t < stop))]
+    lines = ["* time points while the latches regenerate", "vlatchpoints latchpoints 0 pwl(0 0"]
+    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return lines + ["+ )", "rlatchpoints latchpoints 0 1meg"]
+
+
+def transient(stop, duty=0):
     """Transient from zero to stop (seconds), with the converter decks' maximum step."""
-    return f".tran 1n {stop * 1e9:.1f}n 0 {MAX_STEP} uic"
+    return latch_points(stop, duty) + [f".tran 1n {stop * 1e9:.1f}n 0 {MAX_STEP} uic"]
 
 
 def capture(count, stop, decisions="decisions.txt"):
@@ -65,7 +96,7 @@ def capture(count, stop, decisions="decisions.txt"):
     """
     bits = convert_post.COLUMNS[4:]
     lines = [".save v(cko) v(srcp) v(srcn) v(pvdd) v(xdut.outp) v(xdut.outn)", ".save " + " ".join(f"v({name})" for name in bits),
-             OPTIONS, transient(stop), ".control", "run", "echo figures from the schematic of every block",
+             OPTIONS, *transient(stop), ".control", "run", "echo figures from the schematic of every block",
              "let half = v(pvdd)[0] / 2", f"let tick = {TICK * 1e9:g}n", f"echo \"{' '.join(convert_post.COLUMNS)}\" > {decisions}",
              "let k = 1", f"while k <= {count}", "  meas tran tcko when v(cko)=$&half rise=$&k",
              "  meas tran tfall when v(cko)=$&half fall=$&k", "  let tsample = tcko - 8.5 * tick",
@@ -133,6 +164,21 @@ def residue_body(duty, levels=RESIDUE_LEVELS):
     bits = " ".join(f"v(t1_{index})" for index in range(1, 7))
     header = " ".join(["duty", "vin"] + [f"t1_{index}" for index in range(1, 7)] + ["early", "late"])
     lines += ["", f".save v(xdut.p1) v(xdut.p1e) v(xdut.outp) v(xdut.outn) v(srcp) v(srcn) v(pvdd) {bits}",
-              OPTIONS, transient(stop), ".control", "run", "echo figures from the schematic of every block",
+              OPTIONS, *transient(stop, duty), ".control", "run", "echo figures from the schematic of every block",
               f"echo \"{header}\" > residue.txt"]
     return lines + residue_reads(duty, len(levels)) + [".endc"]
+
+
+HAND_DECK_STOP = 1e-6
+
+
+def main():
+    """Write the time points of the hand-written converter decks (duty code 0, one microsecond)."""
+    target = Path(__file__).resolve().parent / "latch_points.inc"
+    lines = ["* written by python3 -m benches.decks; edit the generator, not this file"]
+    target.write_text("\n".join(lines + latch_points(HAND_DECK_STOP)) + "\n")
+    print(f"decks: {target} written")
+
+
+if __name__ == "__main__":
+    main()

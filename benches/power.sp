@@ -5,6 +5,7 @@ blapipe power: b = 7, D = 0, -1 dBFS sine near Nyquist, 10 MS/s
 vsrcp srcp 0 sin({vcm} 0.2228 4.8828125meg 0)
 vsrcn srcn 0 sin({vcm} -0.2228 4.8828125meg 0)
 
+.include benches/latch_points.inc
 .options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5 klu cshunt=1e-17
 .save v(sup) v(vdd) v(vrp) v(vrefp) v(vrn) v(vrefn) v(vcms) v(vcm)
 .tran 1n 750n 0 1n uic

@@ -16,10 +16,9 @@ ven en 0 {vdd}
 xladder vrefp vrefn en r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 vdd 0 ladder
 
 * latch twice, 50 ns apart
-* The first decision comes at once, because the operating point leaves the output keepers
-* balanced, and the simulator turns a balanced latch held over long steps into a growing
-* oscillation. It also sets the ladder taps to a state that a converter leaves behind. The
-* second decision is read.
+* The first decision comes at once, so that no latch is left balanced over long simulator
+* steps, and sets the ladder taps to a state that a converter leaves behind. The second
+* decision is read.
 vclock ckin 0 pulse(0 {vdd} 0.9n 100p 100p 4.6n 50n)
 rclock ckin ckpin 50
 xbuffer ck ckpin vddck 0 sg13g2_buf_8
@@ -62,12 +61,12 @@ cp5 inp5 0 1p
 cn5 inn5 0 1p
 cp6 inp6 0 1p
 cn6 inn6 0 1p
-xs1 inp1 inn1 ck r3 r5 r7 r9 r11 r13 q1 a12 a13 a14 a15 a16 vdd 0 subadc
-xs2 inp2 inn2 ck r3 r5 r7 r9 r11 r13 a21 q2 a23 a24 a25 a26 vdd 0 subadc
-xs3 inp3 inn3 ck r3 r5 r7 r9 r11 r13 a31 a32 q3 a34 a35 a36 vdd 0 subadc
-xs4 inp4 inn4 ck r3 r5 r7 r9 r11 r13 a41 a42 a43 q4 a45 a46 vdd 0 subadc
-xs5 inp5 inn5 ck r3 r5 r7 r9 r11 r13 a51 a52 a53 a54 q5 a56 vdd 0 subadc
-xs6 inp6 inn6 ck r3 r5 r7 r9 r11 r13 a61 a62 a63 a64 a65 q6 vdd 0 subadc
+xs1 inp1 inn1 ck r3 r5 r7 r9 r11 r13 q1 a12 a13 a14 a15 a16 b11 b12 b13 b14 b15 b16 vdd 0 subadc
+xs2 inp2 inn2 ck r3 r5 r7 r9 r11 r13 a21 q2 a23 a24 a25 a26 b21 b22 b23 b24 b25 b26 vdd 0 subadc
+xs3 inp3 inn3 ck r3 r5 r7 r9 r11 r13 a31 a32 q3 a34 a35 a36 b31 b32 b33 b34 b35 b36 vdd 0 subadc
+xs4 inp4 inn4 ck r3 r5 r7 r9 r11 r13 a41 a42 a43 q4 a45 a46 b41 b42 b43 b44 b45 b46 vdd 0 subadc
+xs5 inp5 inn5 ck r3 r5 r7 r9 r11 r13 a51 a52 a53 a54 q5 a56 b51 b52 b53 b54 b55 b56 vdd 0 subadc
+xs6 inp6 inn6 ck r3 r5 r7 r9 r11 r13 a61 a62 a63 a64 a65 q6 b61 b62 b63 b64 b65 b66 vdd 0 subadc
 
 .save v(half) v(range) v(common) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 

@@ -86,14 +86,14 @@ xmbnr BN2 VBN VSS VSS sg13_lv_nmos w=19.8u l=2u ng=4 as=5.247p ad=3.762p ps=31.8
 * The replica is one finger of a control device at the same current density, because a
 * narrower finger shifts its threshold and the output common mode with it. Its cascode
 * holds BR2 near the folding nodes, which the boost amplifiers keep at VFR.
-* load and cascode at 0.4 of one side's load current, gm/ID 13.5 at L=0.5, tt (mos_tt)
-xmbrp BR1 VBP VDD VDD sg13_lv_pmos w=10.67u l=0.5u ng=2 as=3.628p ad=2.027p ps=22.7u pd=11.43u
+* load and cascode at 0.82 of one side's load current, gm/ID 13.5 at L=0.5, tt (mos_tt)
+xmbrp BR1 VBP VDD VDD sg13_lv_pmos w=22.2u l=0.5u ng=4 as=5.883p ad=4.218p ps=35.42u pd=23.72u
 * gm/ID 15 at L=0.25, tt (mos_tt)
-xmbrpc VREF VBPC BR1 VDD sg13_lv_pmos w=15u l=0.25u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+xmbrpc VREF VBPC BR1 VDD sg13_lv_pmos w=31.2u l=0.25u ng=4 as=8.268p ad=5.928p ps=48.92u pd=32.72u
 * gm/ID 11.3 at L=1, 4.3 uA/um, tt (mos_tt)
-xmbrc VREF VBNC BR2 VSS sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
-* gm/ID 13.6 at L=1, 2.4 uA/um, tt (mos_tt)
-xmbrr BR2 VREF VSS VSS sg13_lv_nmos w=5.25u l=1u ng=1 as=1.785p ad=1.785p ps=11.18u pd=11.18u
+xmbrc VREF VBNC BR2 VSS sg13_lv_nmos w=5.6u l=1u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
+* gm/ID 13 at L=0.5, 4.8 uA/um, tt (mos_tt)
+xmbrr BR2 VREF VSS VSS sg13_lv_nmos w=5.25u l=0.5u ng=1 as=1.785p ad=1.785p ps=11.18u pd=11.18u
 
 * VBNC branch
 * gm/ID 13.5 at L=0.5, tt (mos_tt)

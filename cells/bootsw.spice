@@ -18,8 +18,13 @@ xmchg VDD G bt bt sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xmpass bt p G bt sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Ron 2.2k.um at VSG 1.0 (ron_tt, L=0.13); charges about 40 fF in under 0.3 ns
 
-* hold the pass gate off while G is low
-xmpoff bt G p bt sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* hold the pass gate at VDD while off, from the supply through CK and G
+* The CK device lets go as CK rises, so nothing feeds the floating bottom plate
+* while xmpon starts the pass gate. The G device keeps the pass gate on at the
+* turn-off until G has fallen with the top plate, and then lifts it from VDD, not
+* from the sagging top plate.
+xmoffck pm CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmoffg p G pm VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * start the pass gate from the discharged bottom plate, then let it follow the input
 xmpon p CK bb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,8 +1,8 @@
 * 2.5-bit MDAC
 * Eight half-units a side sample the input on their bottom plates and then form the DAC;
 * units 1 and 8 are fixed at +VR and -VR, units 2 to 7 follow the thermometer code.
-.subckt mdac IP IN GP GN SP SN FP FN VCMI VCM VREFP VREFN T1 T2 T3 T4 T5 T6 F FT1 FT2 FT3 FT4 FT5 FT6
-+ PA PAB PS PSB PT G0 G0B VDD VSS cu=5.11u cf=7.075u
+.subckt mdac IP IN GP GN SP SN FP FN VCMI VCM VREFP VREFN T1 T2 T3 T4 T5 T6 N1 N2 N3 N4 N5 N6
++ F FT1 FT2 FT3 FT4 FT5 FT6 PA PAB PS PSB PT G0 G0B VDD VSS cu=5.11u cf=7.075u
 
 * feedback capacitors, Cs/Cf = 4.2 with area and edge terms (1.5 fF/um2, 0.04 fF/um)
 xcfp SP FP cap_cmim w={cf} l={cf}
@@ -81,66 +81,66 @@ xmzp8 bp8 G0B bn8 VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * unit 1 at +VR
 xmrpp1 bp1 PAB VREFP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrnn1 bn1 PA VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* unit 2: code bit 1, forced by F
-xmux2 c2 T1 FT1 F VDD VSS sg13g2_mux2_1
-xinc2 cb2 c2 VDD VSS sg13g2_inv_1
-xnup2 upb2 PA c2 VDD VSS sg13g2_nand2_1
-xndn2 dnb2 PA cb2 VDD VSS sg13g2_nand2_1
+* select the comparators or the forced code, in the amplify phase only
+* A unit goes to +VR on T (forced: FT) and to -VR on N (forced: not FT). A comparator
+* that is still precharging has T and N low and leaves both reference switches open.
+xfb fb F VDD VSS sg13g2_inv_1
+xforce force PAB fb VDD VSS sg13g2_nor2_1
+xnormal normal PAB F VDD VSS sg13g2_nor2_1
+* unit 2: code bit 1
+xiforce2 ftb2 FT1 VDD VSS sg13g2_inv_1
+xnup2 upb2 force FT1 normal T1 VDD VSS sg13g2_a22oi_1
+xndn2 dnb2 force ftb2 normal N1 VDD VSS sg13g2_a22oi_1
 xiup2 up2 upb2 VDD VSS sg13g2_inv_1
 xidn2 dn2 dnb2 VDD VSS sg13g2_inv_1
 xmrpp2 bp2 upb2 VREFP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrpn2 bp2 dn2 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrnp2 bn2 dnb2 VREFP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrnn2 bn2 up2 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* unit 3: code bit 2, forced by F
-xmux3 c3 T2 FT2 F VDD VSS sg13g2_mux2_1
-xinc3 cb3 c3 VDD VSS sg13g2_inv_1
-xnup3 upb3 PA c3 VDD VSS sg13g2_nand2_1
-xndn3 dnb3 PA cb3 VDD VSS sg13g2_nand2_1
+* unit 3: code bit 2
+xiforce3 ftb3 FT2 VDD VSS sg13g2_inv_1
+xnup3 upb3 force FT2 normal T2 VDD VSS sg13g2_a22oi_1
+xndn3 dnb3 force ftb3 normal N2 VDD VSS sg13g2_a22oi_1
 xiup3 up3 upb3 VDD VSS sg13g2_inv_1
 xidn3 dn3 dnb3 VDD VSS sg13g2_inv_1
 xmrpp3 bp3 upb3 VREFP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrpn3 bp3 dn3 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrnp3 bn3 dnb3 VREFP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrnn3 bn3 up3 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* unit 4: code bit 3, forced by F
-xmux4 c4 T3 FT3 F VDD VSS sg13g2_mux2_1
-xinc4 cb4 c4 VDD VSS sg13g2_inv_1
-xnup4 upb4 PA c4 VDD VSS sg13g2_nand2_1
-xndn4 dnb4 PA cb4 VDD VSS sg13g2_nand2_1
+* unit 4: code bit 3
+xiforce4 ftb4 FT3 VDD VSS sg13g2_inv_1
+xnup4 upb4 force FT3 normal T3 VDD VSS sg13g2_a22oi_1
+xndn4 dnb4 force ftb4 normal N3 VDD VSS sg13g2_a22oi_1
 xiup4 up4 upb4 VDD VSS sg13g2_inv_1
 xidn4 dn4 dnb4 VDD VSS sg13g2_inv_1
 xmrpp4 bp4 upb4 VREFP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrpn4 bp4 dn4 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrnp4 bn4 dnb4 VREFP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrnn4 bn4 up4 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* unit 5: code bit 4, forced by F
-xmux5 c5 T4 FT4 F VDD VSS sg13g2_mux2_1
-xinc5 cb5 c5 VDD VSS sg13g2_inv_1
-xnup5 upb5 PA c5 VDD VSS sg13g2_nand2_1
-xndn5 dnb5 PA cb5 VDD VSS sg13g2_nand2_1
+* unit 5: code bit 4
+xiforce5 ftb5 FT4 VDD VSS sg13g2_inv_1
+xnup5 upb5 force FT4 normal T4 VDD VSS sg13g2_a22oi_1
+xndn5 dnb5 force ftb5 normal N4 VDD VSS sg13g2_a22oi_1
 xiup5 up5 upb5 VDD VSS sg13g2_inv_1
 xidn5 dn5 dnb5 VDD VSS sg13g2_inv_1
 xmrpp5 bp5 upb5 VREFP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrpn5 bp5 dn5 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrnp5 bn5 dnb5 VREFP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrnn5 bn5 up5 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* unit 6: code bit 5, forced by F
-xmux6 c6 T5 FT5 F VDD VSS sg13g2_mux2_1
-xinc6 cb6 c6 VDD VSS sg13g2_inv_1
-xnup6 upb6 PA c6 VDD VSS sg13g2_nand2_1
-xndn6 dnb6 PA cb6 VDD VSS sg13g2_nand2_1
+* unit 6: code bit 5
+xiforce6 ftb6 FT5 VDD VSS sg13g2_inv_1
+xnup6 upb6 force FT5 normal T5 VDD VSS sg13g2_a22oi_1
+xndn6 dnb6 force ftb6 normal N5 VDD VSS sg13g2_a22oi_1
 xiup6 up6 upb6 VDD VSS sg13g2_inv_1
 xidn6 dn6 dnb6 VDD VSS sg13g2_inv_1
 xmrpp6 bp6 upb6 VREFP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrpn6 bp6 dn6 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrnp6 bn6 dnb6 VREFP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrnn6 bn6 up6 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* unit 7: code bit 6, forced by F
-xmux7 c7 T6 FT6 F VDD VSS sg13g2_mux2_1
-xinc7 cb7 c7 VDD VSS sg13g2_inv_1
-xnup7 upb7 PA c7 VDD VSS sg13g2_nand2_1
-xndn7 dnb7 PA cb7 VDD VSS sg13g2_nand2_1
+* unit 7: code bit 6
+xiforce7 ftb7 FT6 VDD VSS sg13g2_inv_1
+xnup7 upb7 force FT6 normal T6 VDD VSS sg13g2_a22oi_1
+xndn7 dnb7 force ftb7 normal N6 VDD VSS sg13g2_a22oi_1
 xiup7 up7 upb7 VDD VSS sg13g2_inv_1
 xidn7 dn7 dnb7 VDD VSS sg13g2_inv_1
 xmrpp7 bp7 upb7 VREFP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -19,10 +19,13 @@ xmsinkp FOLDP VBN VSS VSS sg13_lv_nmos w=50.1u l=2u ng=8 as=11.4p ad=9.519p ps=6
 xmsinkn FOLDN VBN VSS VSS sg13_lv_nmos w=50.1u l=2u ng=8 as=11.4p ad=9.519p ps=66.27u pd=53.14u
 
 * common-mode control
-* gm/ID 15 at L=1, tt (mos_tt)
-xmctrlp FOLDP CMC VSS VSS sg13_lv_nmos w=21u l=1u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
-* gm/ID 15 at L=1, tt (mos_tt)
-xmctrln FOLDN CMC VSS VSS sg13_lv_nmos w=21u l=1u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
+* Keep L at 0.5 um. The gate capacitance shares CMC with the sense caps, and every
+* change of the needed gate voltage moves the output common mode by (1 + Cg/2Cs) times
+* that change; at L = 1 um the factor was 2.6.
+* gm/ID 13 at L=0.5, tt (mos_tt)
+xmctrlp FOLDP CMC VSS VSS sg13_lv_nmos w=10.5u l=0.5u ng=2 as=3.57p ad=1.995p ps=22.36u pd=11.26u
+* gm/ID 13 at L=0.5, tt (mos_tt)
+xmctrln FOLDN CMC VSS VSS sg13_lv_nmos w=10.5u l=0.5u ng=2 as=3.57p ad=1.995p ps=22.36u pd=11.26u
 
 * NMOS cascodes, gates driven by the boost amplifiers
 * Wide for a low VGS, so the boost input pair keeps about 0.15 V of VDS.

@@ -30,7 +30,7 @@ def test_cpu_seconds_garbled_fails(text):
 
 def test_body_stops_at_300_ns():
     text = "\n".join(cost_bench.body())
-    assert decks.transient(300e-9) in text and "rusage all" in text
+    assert decks.transient(300e-9)[-1] in text and "rusage all" in text
 
 
 def test_main_needs_signoff(monkeypatch):
