@@ -133,11 +133,16 @@ REFERENCE_DUTY = 7
 
 
 def residue_reads(duty, count):
-    """Control lines that append, for each level, the residue just before P1E falls and at P1's fall."""
+    """Control lines that append, for each level, the residue just before P1E falls and at P1's fall.
+
+    P1E is found as its first fall in the three ticks before P1's, because counting its falls
+    from the start read the previous conversion's residue with the version-3 clock generator.
+    """
     lines = [f"let tick = {TICK * 1e9:g}n", "let half = v(pvdd)[0] / 2", "let k = 0",
              f"while k < {count}", f"  let fall = k + {RESIDUE_WARM + 2}",
-             "  meas tran tearly when v(xdut.p1e)=$&half fall=$&fall",
              "  meas tran tlate when v(xdut.p1)=$&half fall=$&fall",
+             "  let tstart = tlate - 3 * tick",
+             "  meas tran tearly when v(xdut.p1e)=$&half fall=1 td=$&tstart",
              "  let tread = tearly - 0.1n", f"  let tsample = tlate - {16 + duty} * tick",
              "  meas tran earlyp find v(xdut.outp) at=$&tread", "  meas tran earlyn find v(xdut.outn) at=$&tread",
              "  meas tran latep find v(xdut.outp) at=$&tlate", "  meas tran laten find v(xdut.outn) at=$&tlate",
