@@ -299,8 +299,38 @@ schematic simulations at the corner named.
   carried one sample past its stop at 146 ns but stopped the nominal run at 146.2 ns; 5 fF and
   3 fF stopped it at 346.2 ns and the other run at 646.2 ns; gear stopped it and a sample at
   346.2 ns; xmu = 0.3 at 246.3 ns; cshunt = 1e-16 at 46.5 ns; a 0.5 ns maximum step at 146.2 ns.
-  Each remedy moves the stop to another conversion, so the cause lies in the switching at the
-  L1 rise and is open. The sign-off keeps the earlier cells until it is found.
+  Each remedy moved the stop to another conversion.
+  The cause was found in the nominal run saved up to its stop. All 21 comparators on L1
+  regenerated in the same step: their latch nodes fell from 1.2 V to about 0.8 V over the last
+  two accepted steps (90 and 96 ps), and the difference between the nodes grew twelvefold in
+  the last one, a time constant near 40 ps. A trapezoidal step near twice a cross-coupled
+  pair's regeneration time constant makes its Newton matrix singular (gear at 1.5 times), so
+  the next iterate leaves the models' range and turns into NaN as described above. The steps
+  were that long because L1 rose slowly (0.55 ns with 8 um pull-ups): the latch switches move
+  each latch source, precharged to about 0.95 V, onto the input drains along the ramp, and the
+  latch goes from off to full gain inside one step. Four or more comparators on one ideal
+  clock stop the same way; one or two ran 1 us through, and the earlier comparator stops too.
+  The sub-ADC threshold bench showed the same singularity on a latch held balanced by the
+  operating point (entry of that name, comparators).
+  Two changes were taken. L1's pull-up devices are 24 um (0.39 ns edge at tt), which carried
+  the first convert run and the four-level run at every corner through, but not the second
+  convert run (stopped at 1046.1 ns). The converter decks also place a time point every 50 ps
+  from 0.1 to 3.0 ns after each CLK edge on which L1 or L2 rises (`benches/decks.py`, and the
+  generated `benches/latch_points.inc` for the power deck), so that no step inside a
+  regeneration exceeds about 20 ps. With the 8 um pull-ups and these time points alone, the
+  nominal run ran past its 146.2 ns stop at the same CPU time a ns (191 s for 170 ns), and
+  the four-level run read every code at slow and fast.
 - **Earlier cuts in the converter.** An earlier cut of the static clock generator stopped the
   300 ns cost deck at 146.3 ns, and at 246 ns with the earlier OTA core; the earlier circuit
   itself stopped the flash-margin run at 1.294 us (tt). These are the same stop as above.
+- **Residue read one conversion early.** With the version-3 clock generator, the residue
+  bench's read 0.1 ns before P1E falls, found by counting P1E's falls from the start, fell one
+  conversion before the read at P1's fall (CI run at slow: each row's early residue and stage-1
+  digits belonged to the previous level), so the stage-1 gain fitted to them read 0.10. The
+  bench now takes P1E's first fall within three ticks before P1's.
+- **Mismatch samples 3 and 4.** In the CI run of this release (tt, fixed seeds) sample 3 read
+  level 24 as 34 with every other level within one code (inl 9.81 LSB), and sample 4 read inl
+  2.25 LSB, where the previous cells read 0 and 0. A 10-code error is more than a stage-2 step
+  (7.6 codes), so a stage comparator beyond the 62 mV redundancy or a flash comparator far off
+  its threshold is the likely cause; the held-latch comparator spreads its threshold on slow
+  latch edges (comparators, above). Not traced yet. Open.

@@ -9,20 +9,24 @@ The cost of the whole converter is compared side by side, because absolute times
 40 % between runs and with the load. `make cost` runs the first 300 ns of the short first look
 (power-up, EN at 40 ns, levels 40 and 100 at tt) under `/usr/bin/time` and prints the CPU time
 (user plus system), the Newton iterations per simulated ns and the accepted time points per
-tick, with the MOS devices of each block of the top level. The cells in sign-off and the
-version-3 cells (commit 6044c91, not in sign-off because the assembled converter stops at an L1
-rise, `doc/failures.md`) were run with the same bench files at the same time.
+tick, with the MOS devices of each block of the top level. The three circuits below were run
+with their own bench files at the same time, in one batch on a machine that also ran two other
+converter runs: the cells of the previous release as landed, and the version-3 cells of this
+release with and without the time points that the converter decks place while the latches
+regenerate (`doc/failures.md`, converter).
 
-| circuit | MOS | iterations / ns | points / tick | rejected / tick | CPU | against the earlier circuit |
+| circuit | MOS | iterations / ns | points / tick | rejected / tick | CPU | against the landed circuit |
 |---|---|---|---|---|---|---|
-| in sign-off (set-reset comparators, dynamic counter, multiplexer decode) | 1,636 | 70.6 | 41.3 | 8.2 | 420.1 s | 1 |
-| version-3 cells | 1,246 | 64.5 | 44.2 | 7.5 | 299.8 s | 0.71 |
+| previous release (set-reset comparators, dynamic counter, multiplexer decode) | 1,636 | 70.6 | 41.3 | 8.2 | 448.6 s | 1 |
+| version-3 cells without the latch time points | 1,246 | 63.9 | 44.2 | 7.4 | 315.0 s | 0.70 |
+| version-3 cells as in sign-off, with the latch time points | 1,246 | 73.9 | 58.5 | 6.4 | 365.8 s | 0.82 |
 
-The batch ran on a loaded machine (load average about 20), so the seconds are 1.3 times those
-of an idle machine; the ratio is the figure. The target is 0.5 (stretch 0.35), and it is
-missed: the device count fell by 24 % and the iterations by 9 %, but the time points did not
-move, because they are set by the pulse clock's breakpoints and the switching that follows
-each CLK edge, not by how many devices switch.
+The ratio is the figure. The target is 0.5 (stretch 0.35), and it is missed: the device count
+fell by 24 % and the iterations by 10 %, but the time points did not move, because they are set
+by the pulse clock's breakpoints and the switching that follows each CLK edge, not by how many
+devices switch. The latch time points add 14 points a tick and 16 % of CPU time; without them
+the version-3 converter stops at an L1 rise. An earlier batch on a more loaded machine gave
+0.71 for the version-3 cells without them (299.8 s against 420.1 s).
 
 Devices by block of the version-3 cells (`make cost`):
 
@@ -51,14 +55,15 @@ keep the 100 ps pulse clock.
 ### Out of reach without a change of plan
 
 The cost is the product of the device count, the Newton iterations per simulated ns and about
-10 us of CPU per device and iteration. The version-3 cells reach 0.71 of the cells in sign-off
-with 1,246 devices (the budget is 1,250) and 64.5 iterations a ns (budget 46). The three recorded
+10 us of CPU per device and iteration. The version-3 cells reach 0.70 of the previous release
+with 1,246 devices (the budget is 1,250) and 63.9 iterations a ns (budget 46), and 0.82 with
+the latch time points that keep them from stopping. The three recorded
 attempts at the iterations are: the sine bench clock, which stops at a 1 ns maximum step with
 both clock generators and needs a 0.1 ns step, which costs more points than it saves; looser
 truncation control (trtol, xmu, gear; table below), which stopped five of six runs within
 300 ns; and the synchronous, then static, clock generator, whose carry chain adds about 3
-points a tick. The best figure stays 0.71 and is printed as unmet on the pending list
-(convert_runtime).
+points a tick. The figure of the circuit in sign-off, 0.82, is printed as unmet on the pending
+list (convert_runtime).
 
 The figures that `rusage all` prints as analysis time are elapsed time, not CPU time: on a
 loaded machine they include the wait for a core. The tables below were made with it before
@@ -128,12 +133,12 @@ the step and the clock tree, counter and decode switch.
 |---|---|---|---|---|
 | loop (AC, eight runs, DC sweeps) | CI, 3 corners | | about 30 s a corner | |
 | startup | CI, 3 corners | 2 transients | about 2 min a corner | |
-| pd | CI, fast | 2 x 250 ns, gear 1e-4 | about 20 min | 2.32 uA |
+| pd | CI, fast | 2 x 250 ns, gear 1e-4 | 8 min in CI (loaded) | 2.27 uA |
 | subadc, 12 bisection passes of six thresholds | CI, 3 corners, and again under the planted fault | 12 x 56 ns | about 4 min a corner | 17.9 / 16.3 / 20.2 mV at tt / slow / fast |
-| convert, two runs of 8 levels side by side | CI, tt and 5 mismatch samples | 2 x 1.13 us | about 2 x 25 min a set (loaded) | T2 read at tick 24 adds 50 ns |
-| power | CI, tt | 0.75 us | 17 min (loaded) | 0.516 mW |
-| residue, 8 levels at duty code 0 and at duty code 7 side by side | CI, slow | 2 x 1.15 us | about 2 x 25 min (loaded), estimated | replaces the slower-clock runs, which stopped in every attempt |
-| alternate, the alternating run and a run beyond both ends side by side | CI, tt | 1.28 us and 0.48 us | about 30 min (loaded) | |
+| convert, two runs of 8 levels side by side | CI, tt and 5 mismatch samples | 2 x 1.13 us | 43 min a set in CI with 15 runs sharing 8 cores | T2 read at tick 24 adds 50 ns |
+| power | CI, tt | 0.75 us | 29 min in CI (loaded) | 0.552 mW |
+| residue, 8 levels at duty code 0 and at duty code 7 side by side | CI, slow | 2 x 1.15 us | 44 min in CI (loaded) | replaces the slower-clock runs, which stopped in every attempt |
+| alternate, the alternating run and a run beyond both ends side by side | CI, tt | 1.28 us and 0.48 us | 28 min in CI, with 5 other runs on the machine | |
 | static, a wake run and three runs of 16 levels side by side | `make static` | 3.7 us and 3 x 2.2 us a corner | about 180 core-minutes a corner, estimated | too long for CI |
 | comparator_cm, 12 bisection passes | `make comparator_cm` | 12 x 115 ns | 150 to 230 s a corner | |
 | loop_loads, AC part | `make loop_loads`, tt | | about 5 min | |
@@ -144,14 +149,20 @@ the step and the clock tree, counter and decode switch.
 
 ## The CI total
 
-The function row now takes the static bench's 64 levels, so the convert bench runs only for
-function_tt and the five mismatch samples: six sets of two runs in place of eight, and the
-residue bench two runs of 1.15 us in place of the three of up to 2.25 us. From the per-bench
-times above this is about 90 to 100 minutes for the whole of `.ci/run` on 8 cores with the
-planted fault (an estimate; the run of this release on a clean clone was not timed to its
-end). The static bench would add about 550 core-minutes at the present cost, which takes CI
-past its 120-minute limit, so it runs as `make static` and its rows stay on the pending list.
-With the version-3 cells at 0.71 of the cost it would still add about 390 core-minutes.
+The whole of `.ci/run` on a clean clone of this release, with an empty HOME and 8 cores, took
+75 minutes (19:54 to 21:09): 407 core-minutes of CPU (user and system time of the whole run
+from `/usr/bin/time`), 5.4 cores on average. The spec check took 4,293 s and the planted
+fault 139 s after it. signoff first ran the residue runs, the six convert sets (tt and five
+mismatch samples), power and pd, with up to 15 ngspice runs sharing the cores, so each 1.13 us
+convert run took 43 minutes; the alternating run started only when the convert sets had ended
+(38 minutes later than its first possible start) and ended the spec check. The planted fault
+now reruns the sub-ADC threshold bench at its three corners (about 4 minutes each) in place of
+the convert bench at tt (28 minutes in an earlier CI run). The configuration before this one,
+estimated at 90 to 100 minutes, did not finish its CI run within the 120-minute limit.
+
+The static bench would add about 600 core-minutes at the present cost (about 30 us of
+simulated time at 1.2 s of CPU a ns on a loaded machine), which takes CI past its 120-minute
+limit, so it runs as `make static` and its rows stay on the pending list.
 
 ### Earlier CI runs
 
