@@ -345,7 +345,7 @@ the version-3 cells. Figures named CI come from the CI run of this release (sche
      - The short run is the convert bench's own command with four levels (same circuit,
        options and capture), and ``make quick`` prints its codes.
      - ``make quick`` on a fresh clone.
-     - done: ``make quick`` prints the codes from the convert bench's command; it printed 40, 100, 160 and 220 at tt, slow and fast on the cells of this release (schematic)
+     - done: ``make quick`` prints the codes from the convert bench's command; it printed 40, 100, 160 and 220 at slow and fast on the cells of this release (schematic), and the convert bench reads its 16 levels exactly at tt in CI
    * - V-1
      - With held latches a capture of T2 at tick 8 reads the precharged comparators (d2 = -3).
      - blocking
