@@ -142,10 +142,10 @@ The converter meets function_tt in CI: every one of the 16 levels reads its own 
 typical corner. It does not yet meet the specification, and `signoff run` ends in SIGNOFF
 OPEN, with every failing row listed in `signoff/pending` with its figure and reason.
 
-- **Mismatch.** Two of the five mismatch samples miss function_mismatch. In sample 3 one level
-  reads 10 codes high. The held-latch comparator with its inputs on VSS spreads its threshold
-  on slow latch edges (`doc/failures.md`, comparators), which is the likely cause, not yet
-  traced.
+- **Mismatch.** Two of the five mismatch samples miss function_mismatch. In sample 3 the
+  stage-1 comparator of the outer threshold at -5/8 VR sits 92 to 155 mV below its design,
+  beyond the stage redundancy, so one level reads 10 codes high (`doc/failures.md`,
+  converter). Its threshold-pair device sits at the 0.39 V tap, near its threshold voltage.
 - **Residue settling at slow.** The stage-1 residue at the end of phi1 at duty code 0 differs
   from the one at duty code 7 by up to 3.7 mV (0.37 % of 1 V against 0.25 %), and the stage-1
   gain fits at 4.10 against 4.2.

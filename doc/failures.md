@@ -330,7 +330,9 @@ schematic simulations at the corner named.
   bench now takes P1E's first fall within three ticks before P1's.
 - **Mismatch samples 3 and 4.** In the CI run of this release (tt, fixed seeds) sample 3 read
   level 24 as 34 with every other level within one code (inl 9.81 LSB), and sample 4 read inl
-  2.25 LSB, where the previous cells read 0 and 0. A 10-code error is more than a stage-2 step
-  (7.6 codes), so a stage comparator beyond the 62 mV redundancy or a flash comparator far off
-  its threshold is the likely cause; the held-latch comparator spreads its threshold on slow
-  latch edges (comparators, above). Not traced yet. Open.
+  2.25 LSB, where the previous cells read 0 and 0. The decisions of sample 3 show the cause of
+  its error: the stage-1 comparator of the -5/8 VR threshold (taps R3 and R13) decided high at
+  -0.404 V and -0.342 V and low at -0.467 V, so its threshold lay 92 to 155 mV below its design,
+  beyond the 62 mV redundancy, and level 24 left a residue beyond the stage-2 range. At that
+  threshold its threshold-pair device sits at the 0.39 V tap, near its threshold voltage (R-3).
+  Sample 4 is not traced. Open.
