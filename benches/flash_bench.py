@@ -29,10 +29,13 @@ LEVELS = [level(*place) for place in PLACES]
 
 
 def body():
-    """Converter run over the levels, with the residue read before each L1 rise."""
+    """Converter run over the levels, with the residue read before each L1 rise after EN.
+
+    L1 also rises once while the supply ramps up with EN low, so the rises are counted from EN.
+    """
     lines = decks.body([], beyond=LEVELS)
     reads = ["let k = 1", f"echo \"{' '.join(COLUMNS)}\" > flash.txt", f"while k <= {decks.edges([], beyond=LEVELS) - 1}",
-             "  meas tran tlatch when v(xdut.l1)=$&low rise=$&k", "  let tread = tlatch - 0.1n",
+             f"  meas tran tlatch when v(xdut.l1)=$&low rise=$&k td={decks.ENABLE * 1e9:g}n", "  let tread = tlatch - 0.1n",
              "  meas tran outp find v(xdut.outp) at=$&tread", "  meas tran outn find v(xdut.outn) at=$&tread",
              "  let residue = outp - outn", "  echo \"$&tlatch $&residue\" >> flash.txt", "  let k = k + 1", "end"]
     lines = [line.replace(".save v(cko)", ".save v(xdut.l1) v(cko)") for line in lines]

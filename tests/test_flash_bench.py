@@ -65,5 +65,5 @@ def test_missing_latch_read_fails():
 
 def test_deck_reads_before_each_l1_rise():
     text = "\n".join(flash_bench.body())
-    assert "meas tran tlatch when v(xdut.l1)=$&low rise=$&k" in text and "v(xdut.l1)" in text.split(".save")[1]
+    assert "meas tran tlatch when v(xdut.l1)=$&low rise=$&k td=40n" in text and "v(xdut.l1)" in text.split(".save")[1]
     assert text.index("flash.txt") < text.index(".endc")
