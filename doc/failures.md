@@ -336,3 +336,7 @@ schematic simulations at the corner named.
   beyond the 62 mV redundancy, and level 24 left a residue beyond the stage-2 range. At that
   threshold its threshold-pair device sits at the 0.39 V tap, near its threshold voltage (R-3).
   Sample 4 is not traced. Open.
+- **L1 rises during the supply ramp.** With the static clock generator, L1 rises once at about
+  11 ns, while the supply ramps up with EN low, and then on every conversion from 45.9 ns. The
+  flash margin bench counted L1's rises from the start, missed the last level's rise and
+  stopped with a reading error at every corner; it now counts them from EN.
