@@ -34,7 +34,7 @@ def body():
     L1 also rises once while the supply ramps up with EN low, so the rises are counted from EN.
     """
     lines = decks.body([], beyond=LEVELS)
-    reads = ["let k = 1", f"echo \"{' '.join(COLUMNS)}\" > flash.txt", f"while k <= {decks.edges([], beyond=LEVELS) - 1}",
+    reads = ["let k = 1", f"echo \"{' '.join(COLUMNS)}\" > flash.txt", f"while k <= {decks.edges([], beyond=LEVELS)}",
              f"  meas tran tlatch when v(xdut.l1)=$&low rise=$&k td={decks.ENABLE * 1e9:g}n", "  let tread = tlatch - 0.1n",
              "  meas tran outp find v(xdut.outp) at=$&tread", "  meas tran outn find v(xdut.outn) at=$&tread",
              "  let residue = outp - outn", "  echo \"$&tlatch $&residue\" >> flash.txt", "  let k = k + 1", "end"]

@@ -327,7 +327,7 @@ the version-3 cells. Figures named CI come from the CI run of this release (sche
        their channels through the clock edge; the flash latches before CKO and holds.
      - ``make flash``: 16 levels whose stage-2 residue lies 10 to 40 mV either side of a flash
        threshold, the residue read 0.1 ns before L1 rises, every corner.
-     - open: ``make flash`` is built and its measurement tested; on the previous cells it stopped at 1.294 us (tt), and it was not run on the cells of this release
+     - open: on the cells of this release ``make flash`` ran through at every corner, and for 15 of its 16 levels (the bench's L1 count missed the last one, since mended and not rerun) the flash misread 1 bit at tt, 11.7 mV past its threshold, and none at slow and fast (schematic)
    * - R-16
      - A run that powered down for 300 ns and woke stopped with 'timestep too small' 6.3 ns
        after EN rose, at the first L1 edge.

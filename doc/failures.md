@@ -338,5 +338,6 @@ schematic simulations at the corner named.
   Sample 4 is not traced. Open.
 - **L1 rises during the supply ramp.** With the static clock generator, L1 rises once at about
   11 ns, while the supply ramps up with EN low, and then on every conversion from 45.9 ns. The
-  flash margin bench counted L1's rises from the start, missed the last level's rise and
-  stopped with a reading error at every corner; it now counts them from EN.
+  flash margin bench counted L1's rises from the start and missed the last level's rise at
+  every corner. It now counts them from EN, and reads one rise more, because the last level's
+  window also needs the rise after it.
