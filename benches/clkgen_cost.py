@@ -6,12 +6,12 @@ import sys
 from pathlib import Path
 
 from benches import cost_bench, devices, parallel
+from benches.decks import TICK
 
 ROOT = Path(__file__).resolve().parent.parent
 EARLIER = "a6919ee"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STOP = 300e-9
-TICK = 3.125e-9
 
 PULSE = "vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {tick/2-100p} {tick})"
 SINE = "vclk clk_src 0 sin({vdd/2} {vdd/2} {1/tick} 0 0 {-360*1.05n/tick})"

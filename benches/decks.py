@@ -70,12 +70,12 @@ def latch_points(stop, duty=0):
     the Newton matrix singular, and the next iterate leaves the range of the device models,
     so the steps must stay short from each latch clock edge until the decisions are made.
     """
+    count = round((LATCH_WINDOW[1] - LATCH_WINDOW[0]) / LATCH_SPACING)
     times = []
     start = FRAME_START - PERIOD
     while start < stop:
         for tick in (15.5 + duty, 31.5):
             edge = start + tick * TICK
-            count = round((LATCH_WINDOW[1] - LATCH_WINDOW[0]) / LATCH_SPACING)
             times += [edge + LATCH_WINDOW[0] + index * LATCH_SPACING for index in range(count + 1)]
         start += PERIOD
     points = [f"{time * 1e9:.3f}n {index % 2}u" for index, time in enumerate(sorted(t for t in times if 0 < t < stop))]
