@@ -10,11 +10,11 @@ through power-down. The macro wakes from power-down and converts within 1.5 us.
 
 Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, cap_cmim and rppd,
 sized from gm/ID tables swept at three corners (`make tables`). The OTA's NMOS cascodes are
-gain-boosted, which keeps its gain near 60 dB over the output swing. The whole converter
-holds every code at the typical corner with the bias and duty codes applied as pins (see
-Results). The comparators hold their decisions in their own latches, and the clock generator
-is static. The start-up search, its logic and the layout of the OTA core are not built yet
-(see Status).
+gain-boosted, which keeps its gain near 60 dB over the output swing. At the typical corner
+the whole converter reads each of the convert bench's 16 levels (codes 8 to 248 in steps of
+16) at its own code, with the bias and duty codes applied as pins (see Results). The
+comparators hold their decisions in their own latches, and the clock generator is static. The
+start-up search, its logic and the layout of the OTA core are not built yet (see Status).
 
 ## Block diagram
 
@@ -114,10 +114,10 @@ per corner are written to `build/signoff/blapipe/spec/table.md` by each run, and
 
 | row | limit | result | corner | run | status |
 |---|---|---|---|---|---|
-| function_tt, code error over 16 levels | <= 1 LSB | 0 LSB | tt | convert bench | met (schematic) |
+| function_tt, code error over 16 levels | <= 1 LSB | 0 LSB on codes 8 to 248 in steps of 16 | tt | convert bench | met (schematic) |
 | function, 64 levels at every corner | <= 1 LSB | not in CI for its run time; the four-level run reads every code at slow and fast | slow / fast | `make quick`, `signoff sim` | open |
 | function_mismatch, 5 samples, offset removed | <= 1 LSB | 0.88, 0.81, 9.81, 2.25, 0.69 LSB | tt | convert bench | missed (samples 3 and 4) |
-| subadc_thresholds, stage sub-ADC threshold error at VCM | <= 62 mV (VR/8) | 2.0 / 1.8 / 3.8 mV | tt / slow / fast | subadc bench | met (schematic) |
+| subadc_thresholds, stage sub-ADC threshold error at VCM | <= 62 mV (VR/8) | 2.0 / 1.8 / 3.8 mV without mismatch | tt / slow / fast | subadc bench | met (schematic) |
 | memory, input alternating +-0.6 FS (DR-1) | <= 1 LSB | 0 LSB | tt | alternate bench | met (schematic) |
 | residue, duty code 0 against duty code 7 | <= 0.25 % | 0.37 % of 1 V; stage-1 gain fitted at 4.10 (residue bench after its read was mended) | slow | residue bench | missed |
 | stability_dm | >= 60 deg | 68.4 / 69.0 / 67.4 deg | tt / slow / fast | loop bench | met (schematic) |
